@@ -1,0 +1,50 @@
+# Osscar: build every view, run the typical channel, and sign off.
+
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv rtl flow channel test unit signoff clean
+
+all: venv rtl flow channel
+
+# PYTHON
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# LOGIC
+rtl: build/rtl/quantizer.vvp
+build/rtl/quantizer.vvp: rtl/quantizer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+flow:
+	@echo "no routed logic yet"
+
+# TYPICAL CHANNEL
+channel: venv rtl
+	signoff sim signoff/osscar.toml channel --corner typical
+
+# SIGN-OFF
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv rtl flow
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

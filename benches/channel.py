@@ -1,0 +1,25 @@
+"""Signed code span of the whole channel from -340 to +340 mV at the source."""
+
+from osscar import measure, spice, testbench, trim
+
+LOW_START = 1.9e-6
+HIGH_START = 3.4e-6
+STOP = 5.8e-6
+SETTLE = 50e-9  # the transconductor and ring follow a step within a few ring periods
+LEVEL = 0.340
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    codes = trim.search(corner)
+    levels = [(0.0, 0.0), (LOW_START, -LEVEL), (HIGH_START, LEVEL)]
+    run = testbench.run(corner, "channel", codes, levels, STOP)
+    low = run.words_within(LOW_START + SETTLE, HIGH_START)
+    high = run.words_within(HIGH_START + SETTLE, STOP)
+    print(f"low_code = {sum(low) / max(len(low), 1):.6g}")
+    print(f"high_code = {sum(high) / max(len(high), 1):.6g}")
+    print(f"code_span = {measure.code_span(low, high):.6g}")
+
+
+if __name__ == "__main__":
+    main()

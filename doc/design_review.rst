@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again later by reading
+the plan and the specification. Each finding below keeps its failing case, its
+severity, the fix taken and the run that covers it. Where the covering run does
+not exist yet, the row says so, and the gap stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 88 MHz/V at the gate spans only 367 codes, because the 2 pF source
+       into 0.4 pF of input capacitance passes 0.83 of the swing.
+     - fatal
+     - Gain is budgeted at the source (88 MHz/V there, about 106 MHz/V at the
+       gate) and the degeneration is sized from the ring's measured df/dI.
+     - ``channel_typical`` and ``channel`` (code span through 2 pF)
+   * - R2
+     - At the slow corner on the fastest input peak, 5.5 kOhm of wcs rppd left
+       0.04 V across the input PMOS, which fell into triode.
+     - fatal
+     - Degeneration drop about 0.17 V at rest and 0.33 V on the peak, input
+       PMOS kept 50 mV above its saturation voltage, vcm high enough for the
+       mirror's sink.
+     - ``linearity`` at the slow corner (the +340 mV step is the peak)
+   * - R3
+     - The 2 nm input gate leaks tens of pA to nA; its shot noise through the
+       pseudo-resistor, with the PMOS flicker noise, sets a floor of about 13
+       to 25 uVrms A-weighted against the 5 uV front-end row.
+     - fatal for two rows
+     - None within sg13_lv. The pair is sized for the least A-weighted noise
+       and the bias carries the gate current. The attempts are kept in the
+       design notes.
+     - ``front_end_noise`` (per-device list, gate current named); the row is
+       pending
+   * - R4
+     - 50 uA a ring gave 3.7 uV of ring noise at the bound, and the
+       quantization figure counted one ring only.
+     - serious
+     - About 120 uA a ring, a ring budget of 3.5 uV and 1.2 uV of
+       quantization noise for both rings.
+     - ``power``; the ring noise itself waits for the model (pending)
+   * - R5
+     - x_p - x_n gives a negative word for a positive input.
+     - serious
+     - The word is x_n - x_p.
+     - ``channel`` (signed span), the quantizer model tests
+   * - R6
+     - A 10% duty error moves the falling edges by 2.2 steps and breaks the
+       22-state decode.
+     - serious
+     - Every edge within 0.25 step of uniform from 15 to 45 MHz; the decoder
+       maps any pattern to the nearest state.
+     - ``ring_edges`` (project row ``ring_edges``), the quantizer model tests
+   * - R7
+     - After the frequency trim the gain spread over corners is 2.07 to 1,
+       more than the channel row allows.
+     - serious
+     - The gain code is trimmed per process corner at 1.2 V and 27 C and held.
+     - every channel bench runs the production trim first
+   * - R8
+     - Whole-cycle counting over 16 periods is 0.74% coarse, against the 0.1%
+       test-count row.
+     - serious
+     - The bench interpolates the ring phase at each capture edge.
+     - ``test_count``; the interpolation has its own unit test
+   * - R9
+     - A 5-bit counter wraps above 96 MHz, reached 9 dB over full scale.
+     - serious
+     - 7-bit counters (modulo 2816) and a count saturated at 511.
+     - ``logic_bench`` (overload and wrap cases)
+   * - R10
+     - Forty trim searches and 190 us of two-ring transients took 130 to 280
+       core-minutes.
+     - serious
+     - Short interpolating trim runs, one linearity staircase, channel runs
+       under 8 us, CPU time kept per bench.
+     - the CPU table in ``doc/cpu_time.rst``
+   * - R11
+     - The rest-frequency budget closed only by adding worst cases.
+     - minor
+     - Trim step at most 3%, drift within -9% and +10%, supply within 1%.
+     - ``rest_frequency`` at every corner and both temperatures
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A single subthreshold pseudo-resistor with a fixed gate rectifies a
+       240 mVrms tone, so both inputs drift by about 95 mV in milliseconds and
+       the rest frequency moves. A symmetric pair still saturates and adds
+       third harmonic at 100 Hz. No run and no model path sees it.
+     - serious
+     - The pseudo-resistor is a symmetric back-to-back pair. Its simulated
+       current-voltage curve and the 2.4 pF node go into the model, whose THD
+       runs at 100 Hz and 1 kHz until the input level settles.
+     - the symmetric pair is in the bias; the model part is pending
+   * - S2
+     - Turning jitter per edge into a flat frequency-noise spectrum treats the
+       ring's flicker noise as white. With a 30 kHz flicker corner the ring
+       gives about 10.8 uV, not 3.5 uV.
+     - serious
+     - The stage's low-frequency .noise is converted apart from the white
+       part, through the ring frequency's quasi-static sensitivity to each
+       device, A-weighted and added.
+     - ``ring_stage_noise`` prints the stage's noise at 1 kHz and 10 MHz; the
+       model part is pending

@@ -1,0 +1,90 @@
+"""The whole channel with its quantizer, in one transient at a corner."""
+
+import numpy as np
+
+from osscar import channel, measure, spice
+
+WORD_BITS = [f"data{bit}" for bit in range(13)]
+LATENCY = 2  # clk edges from the last capture to the output register
+
+
+class Run:
+    """The saved waveforms of one whole-channel transient."""
+
+    def __init__(self, corner, time, columns):
+        self.corner = corner
+        self.time = time
+        self.columns = columns
+
+    def edges(self, ring):
+        return measure.crossings(self.time, self.columns[f"phase_{ring}0"], self.corner.vdd / 2)
+
+    def frequency(self, ring, start, stop):
+        return measure.frequency(self.edges(ring), start, stop)
+
+    def clock_edges(self):
+        return measure.crossings(self.time, self.columns["clk"], self.corner.vdd / 2, "rise")
+
+    def words(self, periods=1):
+        """(word, first capture edge, last capture edge) for each valid word.
+
+        A word read after clk edge m spans the captures at edges m - 2 - periods
+        and m - 2: one edge captures, one resynchronises, one registers the word.
+        """
+        rising = self.clock_edges()
+        found = []
+        for sample, word in channel.sampled_words(self.time, self.columns["clk"],
+                                                  [self.columns[name] for name in WORD_BITS],
+                                                  self.columns["valid"], self.corner.vdd,
+                                                  signed=periods == 1):
+            last = np.searchsorted(rising, sample) - 1 - LATENCY
+            first = last - periods
+            if first < 0:
+                continue
+            found.append((word, rising[first], rising[last]))
+        return found
+
+    def words_within(self, start, stop, periods=1):
+        return [word for word, first, last in self.words(periods)
+                if first >= start and last <= stop]
+
+    def supply_power(self, start, stop):
+        """Mean power drawn from the channel's own supply over [start, stop]."""
+        inside = (self.time >= start) & (self.time <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise measure.MeasureError("too few points in the power window")
+        current = -self.columns["i_vdd"][inside]
+        power = current * self.corner.vdd
+        return float(np.trapezoid(power, self.time[inside])
+                     / (self.time[inside][-1] - self.time[inside][0]))
+
+
+def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
+        en_rise=channel.EN_RISE, power=False):
+    """Simulate the whole channel; differential is a list of (start, volts) levels."""
+    saved = ["phase_p0", "phase_n0", "clk", "valid"] + WORD_BITS
+    vectors = [f"v({node})" for node in saved]
+    if power:
+        saved.append("i_vdd")
+        vectors.append("i(vdd)")
+    deck = "\n".join([
+        channel.OPTIONS,
+        channel.supplies(),
+        channel.reference(),
+        channel.enable(en_rise),
+        channel.microphone(channel.steps(differential)),
+        channel.code_sources("freq_trim", codes.freq),
+        channel.code_sources("gain_trim", codes.gain),
+        channel.channel_instance(),
+        channel.phase_loads(),
+        channel.quantizer(test_mode, ring_select),
+        channel.SUPPORT,
+        ".save " + " ".join(vectors),
+        ".control",
+        f"tran 1n {stop:.6g}",
+        "wrdata waves.txt " + " ".join(vectors),
+        ".endc",
+    ])
+    spice.run(corner, name, deck, files=["waves.txt"])
+    time, columns = spice.read_columns(corner.folder / "waves.txt", saved)
+    return Run(corner, time, columns)

@@ -1,0 +1,142 @@
+"""Production trim of the rest frequency and the gain, as a wafer tester runs it.
+
+Both codes are chosen at the corner's process with 1.2 V and 27 C and then held
+over supply and temperature. The frequency code comes first, from two short
+runs of one half channel at two codes and a linear interpolation between them;
+the gain code follows, from one run at two input levels.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from osscar import channel, measure, spice
+
+TARGET_HZ = 30e6
+TARGET_GAIN_HZ_PER_V = 88e6  # per input, at the source through 2 pF
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+CODES = 16
+PROBE_CODES = (4, 12)
+DEFAULT_GAIN_CODE = 8
+GAIN_LEVEL = 0.1  # volts at the source, each way
+
+SETTLE_RELEASE = 0.5e-6
+WINDOW = (0.7e-6, 1.2e-6)
+LEVEL_STEPS = ((0.0, 0.0), (0.55e-6, GAIN_LEVEL), (1.0e-6, -GAIN_LEVEL))
+LEVEL_WINDOWS = ((0.62e-6, 1.0e-6), (1.07e-6, 1.45e-6))
+GAIN_STOP = 1.45e-6
+
+# degeneration resistance against gain code, relative to code 8, from the
+# transconductor's ladder, plus the input device's own 1/gm as a share of it
+DEGENERATION = np.array([1.0] * CODES)
+SOURCE_SHARE = 0.15
+
+
+@dataclass(frozen=True)
+class Codes:
+    freq: int
+    gain: int
+    ring_volts: float  # ring supply at the chosen code, 1.2 V and 27 C
+    gain_hz_per_v: float
+
+
+def frequency_code(code_a, freq_a, code_b, freq_b, target=TARGET_HZ):
+    """Code whose interpolated frequency lies nearest the target, within 0..15."""
+    if code_a == code_b or freq_a == freq_b:
+        raise ValueError("two distinct codes with distinct frequencies are needed")
+    slope = (freq_b - freq_a) / (code_b - code_a)
+    code = code_a + (target - freq_a) / slope
+    return int(np.clip(np.rint(code), 0, CODES - 1))
+
+
+def gain_code(code, gain, target=TARGET_GAIN_HZ_PER_V, degeneration=None):
+    """Code whose predicted gain lies nearest the target.
+
+    The gain is taken as inversely proportional to the whole source impedance,
+    the degeneration of the code plus the input device's 1/gm.
+    """
+    degeneration = DEGENERATION if degeneration is None else np.asarray(degeneration)
+    if gain <= 0:
+        raise ValueError("gain must be positive")
+    total = degeneration + SOURCE_SHARE
+    predicted = gain * total[code] / total
+    return int(np.argmin(np.abs(predicted - target)))
+
+
+def _half_channel_deck(freq_code, gain_code_value, levels, stop):
+    return "\n".join([
+        channel.OPTIONS,
+        channel.supplies(),
+        channel.reference(),
+        channel.enable(10e-9),
+        channel.settle_source(SETTLE_RELEASE),
+        channel.microphone(channel.steps(levels)),
+        channel.code_sources("freq_trim", freq_code),
+        channel.code_sources("gain_trim", gain_code_value),
+        channel.half_channel_instance(),
+        channel.SUPPORT,
+        ".save v(phase_p0) v(ring_p)",
+        ".control",
+        f"tran 1n {stop:.6g}",
+        "wrdata phase.txt v(phase_p0) v(ring_p)",
+        ".endc",
+    ])
+
+
+def _waves(corner):
+    return spice.read_columns(corner.folder / "phase.txt", ["phase_p0", "ring_p"])
+
+
+def _ring_edges(corner):
+    time, columns = _waves(corner)
+    return measure.crossings(time, columns["phase_p0"], TRIM_VDD / 2)
+
+
+def measure_frequency(corner, freq_code, gain_code_value=DEFAULT_GAIN_CODE):
+    name = f"trim_freq{freq_code}"
+    deck = _half_channel_deck(freq_code, gain_code_value, [(0.0, 0.0)], WINDOW[1])
+    spice.run(corner, name, deck, vdd=TRIM_VDD, temp=TRIM_TEMP, files=["phase.txt"])
+    return measure.frequency(_ring_edges(corner), *WINDOW)
+
+
+def measure_gain(corner, freq_code, gain_code_value):
+    """Gain at the source, one half: the input steps up, then down, by GAIN_LEVEL."""
+    name = f"trim_gain{gain_code_value}"
+    # the half channel sees the P input only; a differential level of 2 x GAIN_LEVEL
+    # puts +GAIN_LEVEL on inp
+    levels = [(start, 2 * value) for start, value in LEVEL_STEPS]
+    deck = _half_channel_deck(freq_code, gain_code_value, levels, GAIN_STOP)
+    spice.run(corner, name, deck, vdd=TRIM_VDD, temp=TRIM_TEMP, files=["phase.txt"])
+    edges = _ring_edges(corner)
+    high = measure.frequency(edges, *LEVEL_WINDOWS[0])
+    low = measure.frequency(edges, *LEVEL_WINDOWS[1])
+    return (low - high) / (2 * GAIN_LEVEL)
+
+
+def ring_supply(corner):
+    """Mean ring supply over the last frequency window, the ring's rest voltage."""
+    time, columns = _waves(corner)
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    if not inside.any():
+        raise measure.MeasureError("no points in the frequency window")
+    return float(np.trapezoid(columns["ring_p"][inside], time[inside])
+                 / (time[inside][-1] - time[inside][0]))
+
+
+def search(corner):
+    """Both codes for this corner's process, printed as the tester logs them."""
+    freq_a = measure_frequency(corner, PROBE_CODES[0])
+    volts_a = ring_supply(corner)
+    freq_b = measure_frequency(corner, PROBE_CODES[1])
+    volts_b = ring_supply(corner)
+    freq = frequency_code(PROBE_CODES[0], freq_a, PROBE_CODES[1], freq_b)
+    rest_voltage = float(np.interp(freq, PROBE_CODES, (volts_a, volts_b)))
+    gain = measure_gain(corner, freq, DEFAULT_GAIN_CODE)
+    chosen = gain_code(DEFAULT_GAIN_CODE, gain)
+    print(f"trim_probe_mhz = {freq_a / 1e6:.6g}")
+    print(f"trim_probe_mhz = {freq_b / 1e6:.6g}")
+    print(f"freq_code = {freq}")
+    print(f"gain_code = {chosen}")
+    print(f"trim_gain_mhz_per_v = {gain / 1e6:.6g}")
+    return Codes(freq, chosen, rest_voltage, gain)
