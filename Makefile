@@ -23,13 +23,13 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # LOGIC
-rtl: build/rtl/quantizer.vvp
-build/rtl/quantizer.vvp: rtl/quantizer.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+rtl:
+	$(MAKE) -C rtl
 
-flow:
-	@echo "no routed logic yet"
+# routed quantizer and its power report
+flow: build/flow/power.txt
+build/flow/power.txt: rtl/quantizer.sv $(wildcard flow/*) benches/flow.py benches/logic_bench.py
+	$(PYTHON) benches/flow.py --build
 
 # TYPICAL CHANNEL
 channel: venv rtl

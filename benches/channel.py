@@ -2,9 +2,9 @@
 
 from osscar import measure, spice, testbench, trim
 
-LOW_START = 1.9e-6
-HIGH_START = 3.4e-6
-STOP = 5.8e-6
+LOW_START = 1.75e-6
+HIGH_START = 2.69e-6
+STOP = 4.55e-6
 SETTLE = 50e-9  # the transconductor and ring follow a step within a few ring periods
 LEVEL = 0.340
 

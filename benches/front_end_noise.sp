@@ -1,7 +1,7 @@
 Front-end noise of the transconductor and bias, referred to the microphone source
 
-.param gain_code=8 freq_code=8
-.param ring_rest=0.45
+.param gain_code=8 freq_code=8 $ mid codes, for a trim search to override
+.param ring_rest=0.45 $ the ring's supply at rest, typical
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -36,7 +36,8 @@ vgate_n bias_n inn 0
 * RING STAND-INS
 * .noise linearizes about the operating point, and a ring's operating point is
 * its unstable equilibrium rather than its oscillation. Each output is therefore
-* held at the ring's rest voltage by a source whose current is the output.
+* held at the ring's rest voltage by a source whose current is the output. The
+* degenerated drain's current barely depends on the voltage it is held at.
 vring_p ring_p 0 {ring_rest}
 vring_n ring_n 0 {ring_rest}
 hout_p out_p 0 vring_p 1

@@ -3,14 +3,14 @@
 from benches.flow import reported_power
 from osscar import channel, spice, testbench, trim
 
-STOP = 3.0e-6
-WINDOW = (2.0e-6, 3.0e-6)
+STOP = 2.4e-6
+WINDOW = (1.9e-6, 2.4e-6)
 
 
 def main():
     corner = spice.Corner.from_environment()
     codes = trim.search(corner)
-    run = testbench.run(corner, "power", codes, [(0.0, 0.0)], STOP, power=True)
+    run = testbench.run(corner, "power", codes, [(0.0, 0.0)], STOP, power=True, logic=False)
     analog = run.supply_power(*WINDOW) * 1e6
     reference = float(channel.IREF[:-1]) * 1e-6 * corner.vdd * 1e6
     logic = reported_power()

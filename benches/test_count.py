@@ -14,7 +14,7 @@ def main():
     stop = channel.SETTLE_FALL + (PERIODS + 5) * channel.CLOCK_PERIOD
     # ring P only: the N ring reaches the sum through the same select logic, which the
     # logic bench covers in test mode on both rings
-    run = testbench.run(corner, "test_count", codes, [(0.0, 0.0)], stop, test_mode=1)
+    run = testbench.run(corner, "test_count", codes, [(0.0, 0.0)], stop, test_mode=1, ring="p")
     edges = run.edges("p")
     sums = run.words_within(READY, stop, periods=PERIODS)
     if not sums:

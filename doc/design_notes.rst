@@ -7,7 +7,82 @@ Attempts on a row that stays out of reach are numbered under that row.
 Front-end noise (row front_end_noise)
 -------------------------------------
 
-ATTEMPTS_FRONT_END
+The row asks for 5 uVrms A-weighted at the source. Each attempt below was run
+with ``front_end_noise`` at codes 8/8 and a stand-in ring load held at 0.45 V,
+at -20, 27 and 85 C (differential, uVrms, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Input PMOS
+     - Gate current at 27 / 85 C
+     - Typical
+     - Slow
+     - Fast
+   * - 1 (kept)
+     - 60/0.2 um
+     - 21.9 / 24.0 pA
+     - 47.5 / 52.9 / 59.9
+     - 37.2 / 42.2 / 48.8
+     - 65.9 / 71.7 / 80.6
+   * - 2
+     - 40/0.15 um
+     - 15.9 / 17.2 pA
+     - 45.8 / 51.5 / 58.9
+     - 37.5 / 42.8 / 49.8
+     - 62.0 / 67.9 / 77.4
+   * - 3
+     - 60/0.2 um, pseudo-resistor current 23% lower
+     - 
+     - 43.8 / 48.7 / 55.2
+     - 34.5 / 39.0 / 45.1
+     - 61.0 / 66.5 / 75.0
+
+Attempt 1 is kept because attempt 2 misses the slow-corner headroom and drops
+vcm to 0.29 V, and attempt 3 leaves about 1 mV of margin on the 20 mV input DC
+error at the fast corner.
+
+At typical and 27 C the noise of one side splits into the pseudo-resistor
+(32.2 uV, of which 25.8 uV from its vcm-side device), the input PMOS (18.2 uV:
+flicker 13.6, gate current 10.6 and 6.0 uV), the tracking loop (3.9 uV), the
+settle switch (1.2 uV) and the degeneration (0.64 uV, which also shows that the
+rppd resistors make noise in .noise).
+
+The floor is set by the pseudo-resistor, which the design review did not
+count. To hold the input within 20 mV it must carry the gate current with a
+conductance of at least Ig / 20 mV, and in this kit's model its weak-inversion
+channel noise is about 1.85 times 2qI, more than the gate current's own shot
+noise. Even at exactly 20 mV of DC error the floor is about 43 uVrms
+differential at typical. No fix exists within sg13_lv; a thick-oxide input pair
+is outside the specification's device set.
+
+Transconductor, mirror and bias
+-------------------------------
+
+- A back-to-back pseudo-resistor with a fixed gate rectified a full-scale
+  1 kHz tone and moved both inputs by -106 mV. The gate now follows the pair's
+  middle node through a translinear loop, and the inputs move by about 28 mV
+  of common mode (0.6 mV differential).
+- With mixed channel lengths in that loop the input DC error swung from 1.6 to
+  14 mV over temperature. Every loop device now has one length.
+- The plain mirror's channel-length modulation gave 9% (typical) and 16%
+  (fast) ratio error and 4% supply sensitivity. It is now a low-voltage
+  cascode whose gates sit 0.25 V above the mirror gate.
+- An NMOS series switch at ``iref`` starved the mirror at slow, because body
+  effect lifted the pin to 0.93 V. The switch was removed and the gates are
+  clamped instead.
+- A 0.3 um settle switch let the inputs lag vcm by 160 mV at slow. It is now
+  1 um wide.
+- The first bias left ``irep`` unconnected, so vcm sat at vdd. An NMOS switch
+  gated by ``en`` now joins the mirror to the replica.
+- The replica copy's own channel-length modulation made the loop current
+  depend on supply. A PMOS cascode on the copy and 4 um current sources fix it.
+- An in-deck A-weighting read 12% low through a wrong normalisation. The
+  figure now comes from the project's own A-weighting, which has unit tests.
+- From 1.08 to 1.32 V the ring current moves by -3.2% and +2.5%, against a
+  frequency budget of 1% for supply. The DC error falls with vdd and the input
+  pair's channel-length modulation adds to it. This budget is still open.
 
 Quantizer and flow
 ------------------

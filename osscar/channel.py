@@ -89,9 +89,9 @@ def enable(rise):
             "ren en_source en 1k")
 
 
-def phase_loads():
+def phase_loads(rings=RINGS):
     lines = []
-    for ring in RINGS:
+    for ring in rings:
         for index in range(PHASES):
             lines.append(f"xload_{ring}{index} phase_{ring}{index} vdd_logic 0 capture_load")
     return "\n".join(lines)
@@ -103,21 +103,23 @@ def channel_instance():
             f".include {ROOT / 'spice' / 'channel.sp'}")
 
 
-def half_channel_instance():
-    """One transconductor half with its ring, for the trim search.
+def half_channel_instance(ring):
+    """The front end with one ring, on the side named by ring.
 
-    The other half's ring is left off, so its drain only sits at vdd with no
-    current, which changes neither the bias nor the measured ring.
+    The other half's drain then carries no current and sits near vdd, which changes
+    neither the bias nor the measured ring. With an ideal bench supply the two rings
+    meet only through the inputs' common mode, which a differential input leaves
+    still, so a ring measured alone runs as it would beside the other.
     """
+    other = "n" if ring == "p" else "p"
     return (f"xgm inp inn ring_p ring_n {bus('gain_trim', 4)} en vdd 0 transconductor\n"
-            f"xrp ring_p {bus('phase_p', PHASES)} vdd 0 ring\n"
-            "cw_ring_n ring_n 0 20f\n"
+            f"xring ring_{ring} {bus(f'phase_{ring}', PHASES)} vdd 0 ring\n"
             f"xmirror iref {bus('freq_trim', 4)} en irep vdd 0 mirror\n"
             f"xbias irep inp inn vcm {bus('gain_trim', 4)} settle en vdd 0 bias\n"
-            "cw_ring_p ring_p 0 20f\ncw_inp inp 0 5f\ncw_inn inn 0 5f\n"
+            "cw_ring_p ring_p 0 20f\ncw_ring_n ring_n 0 20f\ncw_inp inp 0 5f\ncw_inn inn 0 5f\n"
             "cw_vcm vcm 0 10f\ncw_irep irep 0 10f\n"
-            + "\n".join(f"xload_p{index} phase_p{index} vdd_logic 0 capture_load"
-                        for index in range(PHASES)))
+            + phase_loads([ring]) + "\n"
+            + "\n".join(f"vidle_{other}{index} phase_{other}{index} 0 0" for index in range(PHASES)))
 
 
 def settle_source(release):
@@ -127,7 +129,7 @@ def settle_source(release):
             "xsettle settle_logic settle vdd_logic 0 logic_driver")
 
 
-OPTIONS = ".option reltol=1e-3\n"
+OPTIONS = ".option reltol=1e-3 vntol=1e-5 abstol=1e-10\n"
 
 
 # QUANTIZER IN D_COSIM

@@ -61,7 +61,21 @@ def run(corner, name, body, vdd=None, temp=None, files=()):
 
     body is the deck below the title, without models or cells. Every file named in
     files must exist after the run; the figures are the 'name = number' lines.
+    A transient that stops on a too-small timestep is run once more with Gear
+    integration, which the kit's MOS models need now and then.
     """
+    try:
+        return _run(corner, name, body, vdd, temp, files)
+    except TimestepError:
+        print(f"{name}: timestep too small, run again with Gear integration")
+        return _run(corner, f"{name}_gear", ".option method=gear\n" + body, vdd, temp, files)
+
+
+class TimestepError(SimulationError):
+    """The transient stopped on a too-small timestep."""
+
+
+def _run(corner, name, body, vdd, temp, files):
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / f"{name}.header.spice"
@@ -75,6 +89,8 @@ def run(corner, name, body, vdd=None, temp=None, files=()):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=_environment())
     text = log.read_text(errors="replace")
+    if "imestep too small" in text:
+        raise TimestepError(f"{deck}: timestep too small; see {log}")
     if result.returncode != 0:
         raise SimulationError(f"{deck} ended with code {result.returncode}; see {log}")
     for pattern in ("Error:", "error:", "Timestep too small", "timestep too small",

@@ -60,9 +60,18 @@ class Run:
 
 
 def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
-        en_rise=channel.EN_RISE, power=False):
-    """Simulate the whole channel; differential is a list of (start, volts) levels."""
-    saved = ["phase_p0", "phase_n0", "clk", "valid"] + WORD_BITS
+        en_rise=channel.EN_RISE, power=False, ring=None, logic=True):
+    """Simulate the channel; differential is a list of (start, volts) levels.
+
+    With ring "p" or "n" only that side's ring is simulated, and the quantizer sees
+    the other ring's phases held low. Without logic the quantizer is left out and
+    settle falls on the same clk edge through a logic driver of the bench's; the
+    co-simulated quantizer costs about three times the CPU time of the rings.
+    """
+    rings = channel.RINGS if ring is None else (ring,)
+    saved = [f"phase_{side}0" for side in rings]
+    if logic:
+        saved += ["clk", "valid"] + WORD_BITS
     vectors = [f"v({node})" for node in saved]
     if power:
         saved.append("i_vdd")
@@ -75,9 +84,10 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
         channel.microphone(channel.steps(differential)),
         channel.code_sources("freq_trim", codes.freq),
         channel.code_sources("gain_trim", codes.gain),
-        channel.channel_instance(),
-        channel.phase_loads(),
-        channel.quantizer(test_mode, ring_select),
+        channel.channel_instance() if ring is None else channel.half_channel_instance(ring),
+        channel.phase_loads() if ring is None else "",
+        (channel.quantizer(test_mode, ring_select) if logic
+         else channel.settle_source(en_rise - channel.EN_RISE + channel.SETTLE_FALL)),
         channel.SUPPORT,
         ".save " + " ".join(vectors),
         ".control",

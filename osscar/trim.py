@@ -22,15 +22,17 @@ DEFAULT_GAIN_CODE = 8
 GAIN_LEVEL = 0.1  # volts at the source, each way
 
 SETTLE_RELEASE = 0.5e-6
-WINDOW = (0.7e-6, 1.2e-6)
-LEVEL_STEPS = ((0.0, 0.0), (0.55e-6, GAIN_LEVEL), (1.0e-6, -GAIN_LEVEL))
-LEVEL_WINDOWS = ((0.62e-6, 1.0e-6), (1.07e-6, 1.45e-6))
+WINDOW = (0.8e-6, 1.2e-6)
+LEVEL_STEPS = ((0.0, 0.0), (0.85e-6, GAIN_LEVEL), (1.15e-6, -GAIN_LEVEL))
+LEVEL_WINDOWS = ((0.9e-6, 1.15e-6), (1.2e-6, 1.45e-6))
 GAIN_STOP = 1.45e-6
 
-# degeneration resistance against gain code, relative to code 8, from the
-# transconductor's ladder, plus the input device's own 1/gm as a share of it
-DEGENERATION = np.array([1.0] * CODES)
-SOURCE_SHARE = 0.15
+# DEGENERATION LADDER
+# Resistance against gain code relative to code 8, and the input device's 1/gm
+# (587 Ohm at typical) as a share of R(8), both from the transconductor's design.
+DEGENERATION = np.array([1.548, 1.448, 1.361, 1.283, 1.214, 1.152, 1.096, 1.045,
+                         1.0, 0.957, 0.918, 0.882, 0.849, 0.818, 0.790, 0.763])
+SOURCE_SHARE = 0.417
 
 
 @dataclass(frozen=True)
@@ -74,7 +76,7 @@ def _half_channel_deck(freq_code, gain_code_value, levels, stop):
         channel.microphone(channel.steps(levels)),
         channel.code_sources("freq_trim", freq_code),
         channel.code_sources("gain_trim", gain_code_value),
-        channel.half_channel_instance(),
+        channel.half_channel_instance("p"),
         channel.SUPPORT,
         ".save v(phase_p0) v(ring_p)",
         ".control",

@@ -43,3 +43,9 @@ def test_gain_code_known_answer():
     assert trim.gain_code(8, gain_at_8, degeneration=ladder) == 11
     with pytest.raises(ValueError):
         trim.gain_code(8, -1.0, degeneration=ladder)
+
+
+def test_design_ladder_lowers_the_code_for_too_much_gain():
+    # the transconductor's ladder falls with code, so a high gain needs a lower code
+    assert trim.gain_code(8, 110e6) < 8 < trim.gain_code(8, 70e6)
+    assert trim.gain_code(8, 88e6) == 8
