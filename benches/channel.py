@@ -2,9 +2,10 @@
 
 from osscar import measure, spice, testbench, trim
 
+# one word at each level: a capture interval wholly inside it, read 2.5 periods later
 LOW_START = 1.75e-6
-HIGH_START = 2.69e-6
-STOP = 4.55e-6
+HIGH_START = 2.36e-6
+STOP = 3.86e-6
 SETTLE = 50e-9  # the transconductor and ring follow a step within a few ring periods
 LEVEL = 0.340
 

@@ -75,8 +75,12 @@ def microphone(differential, common=0.0):
 
 
 def reference():
-    """5 uA into iref from a current source with a finite output impedance."""
-    return (f"iiref vdd_bench iref dc {IREF}\nriref iref 0 200meg\n"
+    """5 uA into iref from a PMOS current source, which cannot lift the pin past vdd."""
+    return ("iset reference_set 0 dc 5u\n"
+            "xset reference_set reference_set vdd_bench vdd_bench sg13_lv_pmos w=2u l=2u "
+            "as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
+            "xsource iref reference_set vdd_bench vdd_bench sg13_lv_pmos w=2u l=2u "
+            "as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
             "ciref iref 0 1p")
 
 
@@ -129,7 +133,7 @@ def settle_source(release):
             "xsettle settle_logic settle vdd_logic 0 logic_driver")
 
 
-OPTIONS = ".option reltol=1e-3 vntol=1e-5 abstol=1e-10\n"
+OPTIONS = ".option reltol=1e-4\n"
 
 
 # QUANTIZER IN D_COSIM

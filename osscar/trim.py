@@ -21,11 +21,13 @@ PROBE_CODES = (4, 12)
 DEFAULT_GAIN_CODE = 8
 GAIN_LEVEL = 0.1  # volts at the source, each way
 
-SETTLE_RELEASE = 0.5e-6
-WINDOW = (0.8e-6, 1.2e-6)
-LEVEL_STEPS = ((0.0, 0.0), (0.85e-6, GAIN_LEVEL), (1.15e-6, -GAIN_LEVEL))
-LEVEL_WINDOWS = ((0.9e-6, 1.15e-6), (1.2e-6, 1.45e-6))
-GAIN_STOP = 1.45e-6
+# The bias settles about 1 us after en; settle is held until then, or the inputs
+# would float away from vcm and take the pseudo-resistors' milliseconds to return.
+SETTLE_RELEASE = 1.1e-6
+WINDOW = (1.2e-6, 1.5e-6)
+LEVEL_STEPS = ((0.0, 0.0), (1.2e-6, GAIN_LEVEL), (1.45e-6, -GAIN_LEVEL))
+LEVEL_WINDOWS = ((1.25e-6, 1.45e-6), (1.5e-6, 1.7e-6))
+GAIN_STOP = 1.7e-6
 
 # DEGENERATION LADDER
 # Resistance against gain code relative to code 8, and the input device's 1/gm
