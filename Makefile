@@ -11,7 +11,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl flow channel test unit signoff clean
+.PHONY: all venv rtl flow channel bench test unit signoff clean
 
 all: venv rtl flow channel
 
@@ -31,9 +31,15 @@ flow: build/flow/power.txt
 build/flow/power.txt: rtl/quantizer.sv $(wildcard flow/*) benches/flow.py benches/logic_bench.py
 	$(PYTHON) benches/flow.py --build
 
-# TYPICAL CHANNEL
-channel: venv rtl
-	signoff sim signoff/osscar.toml channel --corner typical
+# TRANSISTOR BENCHES
+# One bench at one corner; these are outside the CI budget for now.
+BENCH ?= channel
+CORNER ?= typical
+channel: venv rtl flow
+	signoff sim benches/transistor.toml channel --corner typical
+
+bench: venv rtl flow
+	signoff sim benches/transistor.toml $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF
 unit: venv

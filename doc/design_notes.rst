@@ -111,6 +111,26 @@ Benches
 - A transient with a 50 ps print step also capped the internal step at 50 ps,
   and a 2 us half-channel run took five minutes. The benches now ask for a
   1 ns step and let ngspice choose its own internal step.
+- The bench first fed ``iref`` from an ideal current source with a 200 MOhm
+  shunt. When the mirror's input path closed for a moment the pin had nowhere
+  to go and the transient stopped on a too-small timestep at the ``iref``
+  node. The reference is now a PMOS current source from the bench supply,
+  which cannot lift the pin past vdd.
+- With ``reltol=1e-3`` the half channel with this ring stopped on a too-small
+  timestep at typical, with trapezoidal and with Gear integration,
+  and with a looser ``vntol``, ``abstol``, ``gmin`` or ``rshunt``. Only
+  ``reltol=1e-4`` ran through, so every bench uses it, and falls back to Gear
+  integration once if a run still stops.
+- The trim search first released ``settle`` 0.5 us after ``en``, while vcm was
+  still falling from vdd. The inputs were left about 0.1 V away from vcm, and
+  the pseudo-resistors need milliseconds to bring them back, so the probe
+  frequency read 21 MHz instead of 27 MHz. The bias settles about 1 us after
+  ``en``; the trim now releases ``settle`` at 1.1 us, and the channel's own
+  sequence releases it 1.33 us after ``en``.
+- The co-simulated quantizer costs about three times the CPU time of the
+  rings it watches. It runs in the two benches that read words (``channel``
+  and ``test_count``). The other benches drive ``settle`` from a pattern on the
+  same clk edge through a logic driver of the bench's.
 - The first channel benches raised ``en`` before the quantizer's reset
   synchroniser had let go, so ``settle`` fell 1.8 us after ``en``. The benches
   now release reset first and raise ``en`` at 0.35 us, which is what a host

@@ -27,7 +27,27 @@ the rest frequency and gain of each part.
 
 ## Results
 
-RESULTS_TABLE
+Figures below come from the runs named beside them. Transistor rows that no
+run has measured yet on the final blocks say so; `signoff/pending` lists each
+of them with its reason.
+
+| Row | Limit | Result | From |
+|---|---|---|---|
+| Signed code span, typical (channel_typical) | 396 to 484 codes | not measured yet | `channel` bench, schematic; outside the CI budget for now |
+| Signed code span, every corner (channel) | 330 to 550 codes | not measured yet | as above |
+| Front-end noise, A-weighted at the source | at most 5 uVrms | 52.9 uVrms at typical, 42.2 at slow, 71.7 at fast (27 C), unmet | `benches/front_end_noise.sp` at codes 8/8 with a 0.45 V ring stand-in, schematic |
+| Total noise, A-weighted | at most 7 uVrms | not built | Python model |
+| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | not measured at the corners; trim probes gave 26.7 MHz at code 4 and 30.9 MHz at code 12 | half channel at typical, 1.2 V, 27 C, schematic |
+| Linearity over +-340 mV | at most 1% of span | not measured yet | `linearity` bench, schematic |
+| Start-up from enable | at most 2 us | not measured yet | `startup` bench, schematic |
+| Test-mode count against transient | at most 0.1% | not measured yet | `test_count` bench, schematic with the RTL |
+| Power at typical and 1.2 V | at most 700 uW | logic 205 uW; analog not measured yet | routed logic's power report |
+| Model gain against transistors | at most 3% | not built | Python model |
+| Logic bench failures | 0 words | 0 | `signoff run`, RTL in Icarus |
+| Unknown outputs after reset | 0 bits | 0 | `signoff run`, RTL in Icarus |
+| Slack at slow, 5% derate | at least 0 ns | 0.348 ns | `signoff run`, routed logic |
+| Slack at fast, 5% derate | at least 0 ns | 0.119 ns | `signoff run`, routed logic |
+| Routing and DRC violations | 0 | 0 (density rules left to the chip: 14) | `signoff run`, routed logic |
 
 ## Set-up and use
 
@@ -41,6 +61,7 @@ packages are installed by the Makefile into `build/venv`.
 |---|---|
 | `make` | builds the quantizer for co-simulation, routes it with the stock OpenROAD flow, and runs the whole channel at the typical corner |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make bench BENCH=linearity CORNER=slow` | runs one transistor bench at one corner |
 
 `signoff` is a required tool. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
