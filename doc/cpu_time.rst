@@ -17,7 +17,7 @@ its 8 cores, so they are upper bounds.
      - 11 min (nine runs sharing 8 cores)
    * - Half channel, ``reltol=1e-4``, one run alone
      - 1.8 us
-     - about 4 min
+     - about 9 min (two runs at once)
    * - Half channel with the co-simulated quantizer, ``reltol=1e-3``
      - 2.95 us
      - 16.5 min (ten runs sharing 8 cores)
