@@ -60,6 +60,10 @@ is outside the specification's device set.
 Transconductor, mirror and bias
 -------------------------------
 
+The figures in this section come from block decks of the transconductor,
+mirror and bias on the schematic, at typical unless stated, with a stand-in
+ring load. Those decks were working decks and are not kept in the project.
+
 - A back-to-back pseudo-resistor with a fixed gate rectified a full-scale
   1 kHz tone and moved both inputs by -106 mV. The gate now follows the pair's
   middle node through a translinear loop, and the inputs move by about 28 mV

@@ -24,7 +24,8 @@ First review
      - fatal
      - Gain is budgeted at the source (88 MHz/V there, about 106 MHz/V at the
        gate) and the degeneration is sized from the ring's measured df/dI.
-     - ``channel_typical`` and ``channel`` (code span through 2 pF)
+     - ``channel_typical`` and ``channel`` (code span through 2 pF); the bench
+       exists but is not in CI yet (pending)
    * - R2
      - At the slow corner on the fastest input peak, 5.5 kOhm of wcs rppd left
        0.04 V across the input PMOS, which fell into triode.
@@ -32,7 +33,8 @@ First review
      - Degeneration drop about 0.17 V at rest and 0.33 V on the peak, input
        PMOS kept 50 mV above its saturation voltage, vcm high enough for the
        mirror's sink.
-     - ``linearity`` at the slow corner (the +340 mV step is the peak)
+     - ``linearity`` at the slow corner (the +340 mV step is the peak); not in
+       CI yet (pending)
    * - R3
      - The 2 nm input gate leaks tens of pA to nA; its shot noise through the
        pseudo-resistor, with the PMOS flicker noise, sets a floor of about 13
@@ -49,31 +51,35 @@ First review
      - serious
      - About 120 uA a ring, a ring budget of 3.5 uV and 1.2 uV of
        quantization noise for both rings.
-     - ``power``; the ring noise itself waits for the model (pending)
+     - ``power`` (not in CI yet) and the model (not built); both pending
    * - R5
      - x_p - x_n gives a negative word for a positive input.
      - serious
      - The word is x_n - x_p.
-     - ``channel`` (signed span), the quantizer model tests
+     - the quantizer model tests and ``logic_bench``; the signed span in
+       ``channel`` is pending
    * - R6
      - A 10% duty error moves the falling edges by 2.2 steps and breaks the
        22-state decode.
      - serious
      - Every edge within 0.25 step of uniform from 15 to 45 MHz; the decoder
        maps any pattern to the nearest state.
-     - ``ring_edges`` (project row ``ring_edges``), the quantizer model tests
+     - nearest-state decoding in the quantizer model tests and
+       ``logic_bench``; the edge-spacing bench is pending
    * - R7
      - After the frequency trim the gain spread over corners is 2.07 to 1,
        more than the channel row allows.
      - serious
      - The gain code is trimmed per process corner at 1.2 V and 27 C and held.
-     - every channel bench runs the production trim first
+     - every transistor bench runs the production trim first; the trim's
+       choices have unit tests
    * - R8
      - Whole-cycle counting over 16 periods is 0.74% coarse, against the 0.1%
        test-count row.
      - serious
      - The bench interpolates the ring phase at each capture edge.
-     - ``test_count``; the interpolation has its own unit test
+     - the phase interpolation's unit test at two clock alignments;
+       ``test_count`` is pending
    * - R9
      - A 5-bit counter wraps above 96 MHz, reached 9 dB over full scale.
      - serious
@@ -85,12 +91,14 @@ First review
      - serious
      - Short interpolating trim runs, one linearity staircase, channel runs
        under 8 us, CPU time kept per bench.
-     - the CPU table in ``doc/cpu_time.rst``
+     - the CPU table in ``doc/cpu_time.rst``, which shows the transistor
+       benches still far over the budget
    * - R11
      - The rest-frequency budget closed only by adding worst cases.
      - minor
      - Trim step at most 3%, drift within -9% and +10%, supply within 1%.
-     - ``rest_frequency`` at every corner and both temperatures
+     - ``rest_frequency`` at every corner and both temperatures; not in CI
+       yet (pending)
 
 Second review
 -------------
@@ -113,7 +121,9 @@ Second review
      - The pseudo-resistor is a symmetric back-to-back pair. Its simulated
        current-voltage curve and the 2.4 pF node go into the model, whose THD
        runs at 100 Hz and 1 kHz until the input level settles.
-     - the symmetric pair is in the bias; the model part is pending
+     - the symmetric pair with a tracking gate is in the bias (a fixed-gate
+       pair moved the inputs by -106 mV, this one by 28 mV of common mode);
+       the model part is pending
    * - S2
      - Turning jitter per edge into a flat frequency-noise spectrum treats the
        ring's flicker noise as white. With a 30 kHz flicker corner the ring
@@ -122,5 +132,4 @@ Second review
      - The stage's low-frequency .noise is converted apart from the white
        part, through the ring frequency's quasi-static sensitivity to each
        device, A-weighted and added.
-     - ``ring_stage_noise`` prints the stage's noise at 1 kHz and 10 MHz; the
-       model part is pending
+     - not built; pending with the model
