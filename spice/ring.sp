@@ -19,19 +19,19 @@ xkeep_t pull_t pull_b vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0
 xout_p out pull_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the capture flop
 xout_n out pull_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the capture flop
 xdelay_b1p delay_b1 out vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow, sets the enable delay
-xdelay_b1n delay_b1 out vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_b2p delay_b2 delay_b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_b2n delay_b2 delay_b1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_b3p enable_b delay_b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_b3n enable_b delay_b2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdelay_b1n delay_b1 out vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_b2p delay_b2 delay_b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_b2n delay_b2 delay_b1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_b3p enable_b delay_b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_b3n enable_b delay_b2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
 xcopy_p copy pull_t vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ loads pull_t as out loads pull_b
 xcopy_n copy pull_t vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ loads pull_t as out loads pull_b
 xdelay_t1p delay_t1 copy vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow, sets the enable delay
-xdelay_t1n delay_t1 copy vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_t2p delay_t2 delay_t1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_t2n delay_t2 delay_t1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_t3p enable_t delay_t2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdelay_t3n enable_t delay_t2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdelay_t1n delay_t1 copy vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_t2p delay_t2 delay_t1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_t2n delay_t2 delay_t1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_t3p enable_t delay_t2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
+xdelay_t3n enable_t delay_t2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, long, slow on purpose
 cw_pull_b pull_b vss 1f $ estimated wire load
 cw_pull_t pull_t vss 1f $ estimated wire load
 cw_out out vss 2f $ estimated wire load
