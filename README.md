@@ -37,7 +37,7 @@ of them with its reason.
 | Signed code span, every corner (channel) | 330 to 550 codes | not measured yet | as above |
 | Front-end noise, A-weighted at the source | at most 5 uVrms | 52.9 uVrms at typical, 42.2 at slow, 71.7 at fast (27 C), unmet | `benches/front_end_noise.sp` at codes 8/8 with a 0.45 V ring stand-in, schematic |
 | Total noise, A-weighted | at most 7 uVrms | not built | Python model |
-| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | not measured at the corners; trim probes gave 26.7 MHz at code 4 and 30.9 MHz at code 12 | half channel at typical, 1.2 V, 27 C, schematic |
+| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | not measured at the corners; trim probes gave 26.7 MHz at code 4 and 30.9 MHz at code 12 | trim probe runs of `osscar/trim.py` (half channel) at typical, 1.2 V, 27 C, schematic |
 | Linearity over +-340 mV | at most 1% of span | not measured yet | `linearity` bench, schematic |
 | Start-up from enable | at most 2 us | not measured yet | `startup` bench, schematic |
 | Test-mode count against transient | at most 0.1% | not measured yet | `test_count` bench, schematic with the RTL |
