@@ -35,6 +35,6 @@ Each transistor bench repeats the trim search (three half-channel runs), so a
 bench costs at least half an hour at one corner, and the whole set comes to
 many hours. The transistor benches therefore stay out of CI and run one at a
 time as ``make bench``. Two things are needed before they fit: a ring netlist
-that simulates faster (the 24-device level shifter dominates the device count
+that simulates faster (the level shifters, about 20 devices each, dominate the device count
 and forces ``reltol=1e-4``), and trim and channel runs that start from the
 bias's operating point instead of waiting about 1 us for it after ``en``.
