@@ -10,8 +10,8 @@ vload load_vdd 0 pwl(0 0 20n {vdd})
 * supply to settle before its last periods are measured.
 .param current15=55u current30=120u current45=190u
 iref bias 0 pwl(0 0 50n 0 200n {current15} 520n {current15} 540n {current30} 760n {current30} 780n {current45} 1u {current45})
-xdiode bias bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=7.48p ad=6.8p ps=61.36u pd=41.36u
-xsource supply bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=7.48p ad=6.8p ps=61.36u pd=41.36u
+xdiode bias bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xsource supply bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
 * RING
 xring supply phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 shift_vdd 0 ring
@@ -50,12 +50,13 @@ set failures = 0
 set passes = 0
 set again = 1
 while $again eq 1
+  * Every node starts at 0 V, so each run also shows that the ring starts by itself.
   tran 0.1n 1u 0 uic
   let half = v(bench_vdd)[length(time)-1]/2
   let frequency = vector(3)*0
   let supply_mean = vector(3)*0
   let worst_error = 0
-  let worst_delay = 0
+  let delay = vector(3)*0
   let failed = 0
   let window = 0
   while window < 3
@@ -72,10 +73,14 @@ while $again eq 1
     let period = (t_last - t_first)/2
     let step = period/22
     let frequency[window] = 1e-6/period
+    let supply_average = -1
     meas tran supply_average avg v(supply) from=$&t_first to=$&t_last
+    let failed = failed + (supply_average lt 0)
     let supply_mean[window] = supply_average
     if window eq 1
+      let shift_current = 1
       meas tran shift_current avg i(vshift) from=$&t_first to=$&t_last
+      let failed = failed + (shift_current gt 0)
     end
 
     * edge deviation over two periods
@@ -117,16 +122,16 @@ while $again eq 1
       meas tran t_cross when v(xring.node$k)=v(xring.node$next) rise=1 td=$&t_first
       meas tran t_out when v(phase$k)=half rise=1 td=$&t_cross
       let failed = failed + ((t_cross lt 0) or (t_out lt 0))
-      if t_out - t_cross gt worst_delay
-        let worst_delay = t_out - t_cross
+      if t_out - t_cross gt delay[window]
+        let delay[window] = t_out - t_cross
       end
       let t_cross = -1
       let t_out = -1
       meas tran t_cross when v(xring.node$k)=v(xring.node$next) fall=1 td=$&t_first
       meas tran t_out when v(phase$k)=half fall=1 td=$&t_cross
       let failed = failed + ((t_cross lt 0) or (t_out lt 0))
-      if t_out - t_cross gt worst_delay
-        let worst_delay = t_out - t_cross
+      if t_out - t_cross gt delay[window]
+        let delay[window] = t_out - t_cross
       end
     end
     let window = window + 1
@@ -163,8 +168,10 @@ else
   let value = frequency[2]
   echo "freq45_mhz = $&value"
   echo "edge_error_step = $&worst_error"
-  let value = worst_delay*1e9
+  let value = vecmax(delay)*1e9
   echo "shifter_delay_ns = $&value"
+  let value = delay[2]*1e9
+  echo "shifter_delay45_ns = $&value"
   let value = supply_mean[2]
   echo "supply45_v = $&value"
   let value = -shift_current*half*2*1e6
