@@ -32,20 +32,21 @@ build/flow/power.txt: rtl/quantizer.sv $(wildcard flow/*) benches/flow.py benche
 	$(PYTHON) benches/flow.py --build
 
 # TRANSISTOR BENCHES
-# One bench at one corner; these are outside the CI budget for now.
+# One bench at one corner, while designing.
 BENCH ?= channel
 CORNER ?= typical
-channel: venv rtl flow
-	signoff sim benches/transistor.toml channel --corner typical
+channel: venv rtl
+	signoff sim signoff/osscar.toml channel --corner typical
 
-bench: venv rtl flow
-	signoff sim benches/transistor.toml $(BENCH) --corner $(CORNER)
+bench: venv rtl
+	signoff sim signoff/osscar.toml $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl flow
+# The flow bench builds the routed logic itself, beside the transistor benches.
+signoff: venv rtl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

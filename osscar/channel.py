@@ -1,4 +1,4 @@
-"""Testbench netlists around the channel, shared by every transistor bench."""
+"""Testbench netlists around the channel for the benches that run the trim search."""
 
 from osscar.spice import ROOT
 
@@ -45,27 +45,6 @@ def steps(levels, edge=1e-9):
     return points
 
 
-SUPPORT = """
-* BENCH LOGIC CELLS
-.subckt bench_inverter a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u
-xn y a vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
-.ends bench_inverter
-
-* a capture flop's data input and its wire
-.subckt capture_load a vdd vss
-xi a y vdd vss bench_inverter
-cw a vss 5f
-.ends capture_load
-
-* a logic output stage, so the pin sees a real edge and drive
-.subckt logic_driver a y vdd vss
-xi1 a m vdd vss bench_inverter
-xi2 m y vdd vss bench_inverter
-.ends logic_driver
-"""
-
-
 def microphone(differential, common=0.0):
     """Bench sources behind 2 pF on each input; differential is a list of (time, volts)."""
     plus = [(time, common + value / 2) for time, value in differential]
@@ -74,23 +53,16 @@ def microphone(differential, common=0.0):
             f"vmic_n mic_n 0 {pwl(minus)}\ncmic_n mic_n inn {SOURCE_CAP}")
 
 
-def reference():
-    """5 uA into iref from a PMOS current source, which cannot lift the pin past vdd."""
-    return ("iset reference_set 0 dc 5u\n"
-            "xset reference_set reference_set vdd_bench vdd_bench sg13_lv_pmos w=2u l=2u "
-            "as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
-            "xsource iref reference_set vdd_bench vdd_bench sg13_lv_pmos w=2u l=2u "
-            "as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
-            "ciref iref 0 1p")
-
-
 def supplies():
-    return ("vdd vdd 0 {vdd}\nvdd_bench vdd_bench 0 {vdd}\nvdd_logic vdd_logic 0 {vdd}")
+    """The chip's supply through the package, and the bench's own rails."""
+    return ("vboard board_vdd 0 {vdd}\nxpackage board_vdd 0 vdd vss package\n"
+            "vdd_bench vdd_bench 0 {vdd}\nvdd_logic vdd_logic 0 {vdd}\n"
+            "xreference iref vdd_bench 0 reference")
 
 
 def enable(rise):
     return (f"ven en_source 0 pwl(0 0 {rise:.6g} 0 {rise + 1e-9:.6g} {{vdd}})\n"
-            "ren en_source en 1k")
+            "xen en_source en vdd_logic 0 logic_driver")
 
 
 def phase_loads(rings=RINGS):
@@ -103,7 +75,7 @@ def phase_loads(rings=RINGS):
 
 def channel_instance():
     return (f"xdut inp inn iref en settle {bus('gain_trim', 4)} {bus('freq_trim', 4)}\n"
-            f"+ {bus('phase_p', PHASES)}\n+ {bus('phase_n', PHASES)}\n+ vdd 0 channel\n"
+            f"+ {bus('phase_p', PHASES)}\n+ {bus('phase_n', PHASES)}\n+ vdd vss channel\n"
             f".include {ROOT / 'spice' / 'channel.sp'}")
 
 
@@ -111,17 +83,16 @@ def half_channel_instance(ring):
     """The front end with one ring, on the side named by ring.
 
     The other half's drain then carries no current and sits near vdd, which changes
-    neither the bias nor the measured ring. With an ideal bench supply the two rings
-    meet only through the inputs' common mode, which a differential input leaves
-    still, so a ring measured alone runs as it would beside the other.
+    neither the bias nor the measured ring. The ring misses only the pull of the
+    other ring through the shared supply, which the whole-channel benches show.
     """
     other = "n" if ring == "p" else "p"
-    return (f"xgm inp inn ring_p ring_n {bus('gain_trim', 4)} en vdd 0 transconductor\n"
-            f"xring ring_{ring} {bus(f'phase_{ring}', PHASES)} vdd 0 ring\n"
-            f"xmirror iref {bus('freq_trim', 4)} en irep vdd 0 mirror\n"
-            f"xbias irep inp inn vcm {bus('gain_trim', 4)} settle en vdd 0 bias\n"
-            "cw_ring_p ring_p 0 20f\ncw_ring_n ring_n 0 20f\ncw_inp inp 0 5f\ncw_inn inn 0 5f\n"
-            "cw_vcm vcm 0 10f\ncw_irep irep 0 10f\n"
+    return (f"xgm inp inn ring_p ring_n {bus('gain_trim', 4)} en vdd vss transconductor\n"
+            f"xring ring_{ring} {bus(f'phase_{ring}', PHASES)} vdd vss ring\n"
+            f"xmirror iref {bus('freq_trim', 4)} en irep vdd vss mirror\n"
+            f"xbias irep inp inn vcm {bus('gain_trim', 4)} settle en vdd vss bias\n"
+            "cw_ring_p ring_p vss 20f\ncw_ring_n ring_n vss 20f\ncw_inp inp vss 5f\n"
+            "cw_inn inn vss 5f\ncw_vcm vcm vss 10f\ncw_irep irep vss 10f\n"
             + phase_loads([ring]) + "\n"
             + "\n".join(f"vidle_{other}{index} phase_{other}{index} 0 0" for index in range(PHASES)))
 
@@ -133,40 +104,37 @@ def settle_source(release):
             "xsettle settle_logic settle vdd_logic 0 logic_driver")
 
 
-OPTIONS = ".option reltol=1e-4\n"
+def parts(folder):
+    """benches/parts.sp for a deck in folder, with its compiled quantizer linked beside it.
+
+    ngspice can lower the case of a path in sim_args, so the deck names a link
+    in its own folder instead of the project's path.
+    """
+    link = folder / "quantizer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rtl" / "quantizer.vvp")
+    text = (ROOT / "benches" / "parts.sp").read_text()
+    text = text.replace("$ROOT/build/rtl/quantizer.vvp", "./quantizer.vvp")
+    if "$ROOT" in text:
+        raise ValueError("benches/parts.sp names another file under $ROOT")
+    (folder / "parts.sp").write_text(text)
+    return ".include parts.sp"
 
 
 # QUANTIZER IN D_COSIM
 
-# Icarus hands d_cosim the module's ports in declaration order, buses from the top bit down.
-QUANTIZER_INPUTS = (["clk", "rst_n", "en", "test_mode", "ring_select"]
-                    + [f"phase_p{index}" for index in reversed(range(PHASES))]
-                    + [f"phase_n{index}" for index in reversed(range(PHASES))])
-QUANTIZER_OUTPUTS = ["settle"] + [f"data{bit}" for bit in reversed(range(13))] + ["valid"]
-
-
 def quantizer(test_mode=0, ring_select=0, reset_release=RESET_RELEASE):
-    """The quantizer RTL in Icarus, fed through bridges with a few ps of delay."""
-    digital_in = " ".join(f"d_{name}" for name in QUANTIZER_INPUTS)
-    digital_out = " ".join(f"d_{name}" for name in QUANTIZER_OUTPUTS)
-    analog_out = " ".join(f"{name}_logic" if name == "settle" else name
-                          for name in QUANTIZER_OUTPUTS)
-    vvp = ROOT / "build" / "rtl" / "quantizer.vvp"
+    """The quantizer RTL in Icarus beside the transistors, clocked from the bench."""
+    phases = " ".join(f"phase_{ring}{index}" for ring in RINGS for index in reversed(range(PHASES)))
+    data = " ".join(f"data{bit}" for bit in reversed(range(13)))
     return "\n".join([
-        f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.6g} 1n 1n "
-        f"{CLOCK_PERIOD / 2 - 1e-9:.6g} {CLOCK_PERIOD:.6g})",
-        "rclk clk_source clk 50",
-        "cclk clk 0 10f",
-        f"vrst rst_n 0 pwl(0 0 {reset_release:.6g} 0 {reset_release + 1e-9:.6g} {{vdd}})",
+        f"xclock clk 0 clock delay={CLOCK_DELAY:.6g}",
+        f"vrst rst_pattern 0 pwl(0 0 {reset_release:.6g} 0 {reset_release + 1e-9:.6g} {{vdd}})",
+        "xrst rst_pattern rst_n vdd_logic 0 logic_driver",
         f"vtest test_mode 0 {{vdd*{test_mode}}}",
         f"vselect ring_select 0 {{vdd*{ring_select}}}",
-        f"abridge_in [{' '.join(QUANTIZER_INPUTS)}] [{digital_in}] to_logic",
-        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p",
-        f"aquantizer [{digital_in}] [{digital_out}] quantizer_rtl",
-        f'.model quantizer_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
-        f"abridge_out [{digital_out}] [{analog_out}] to_analog",
-        ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        "xsettle settle_logic settle vdd_logic 0 logic_driver",
+        f"xquantizer clk rst_n en test_mode ring_select {phases}",
+        f"+ settle {data} valid vdd_logic 0 quantizer_cosim",
     ])
 
 

@@ -48,19 +48,9 @@ class Run:
         return [word for word, first, last in self.words(periods)
                 if first >= start and last <= stop]
 
-    def supply_power(self, start, stop):
-        """Mean power drawn from the channel's own supply over [start, stop]."""
-        inside = (self.time >= start) & (self.time <= stop)
-        if np.count_nonzero(inside) < 10:
-            raise measure.MeasureError("too few points in the power window")
-        current = -self.columns["i_vdd"][inside]
-        power = current * self.corner.vdd
-        return float(np.trapezoid(power, self.time[inside])
-                     / (self.time[inside][-1] - self.time[inside][0]))
-
 
 def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
-        en_rise=channel.EN_RISE, power=False, ring=None, logic=True):
+        en_rise=channel.EN_RISE, ring=None, logic=True):
     """Simulate the channel; differential is a list of (start, volts) levels.
 
     With ring "p" or "n" only that side's ring is simulated, and the quantizer sees
@@ -73,13 +63,10 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
     if logic:
         saved += ["clk", "valid"] + WORD_BITS
     vectors = [f"v({node})" for node in saved]
-    if power:
-        saved.append("i_vdd")
-        vectors.append("i(vdd)")
+    corner.folder.mkdir(parents=True, exist_ok=True)
     deck = "\n".join([
-        channel.OPTIONS,
+        channel.parts(corner.folder),
         channel.supplies(),
-        channel.reference(),
         channel.enable(en_rise),
         channel.microphone(channel.steps(differential)),
         channel.code_sources("freq_trim", codes.freq),
@@ -88,7 +75,6 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
         channel.phase_loads() if ring is None else "",
         (channel.quantizer(test_mode, ring_select) if logic
          else channel.settle_source(en_rise - channel.EN_RISE + channel.SETTLE_FALL)),
-        channel.SUPPORT,
         ".save " + " ".join(vectors),
         ".control",
         f"tran 1n {stop:.6g}",

@@ -68,18 +68,17 @@ def gain_code(code, gain, target=TARGET_GAIN_HZ_PER_V, degeneration=None):
     return int(np.argmin(np.abs(predicted - target)))
 
 
-def _half_channel_deck(freq_code, gain_code_value, levels, stop):
+def _half_channel_deck(corner, freq_code, gain_code_value, levels, stop):
+    corner.folder.mkdir(parents=True, exist_ok=True)
     return "\n".join([
-        channel.OPTIONS,
+        channel.parts(corner.folder),
         channel.supplies(),
-        channel.reference(),
         channel.enable(10e-9),
         channel.settle_source(SETTLE_RELEASE),
         channel.microphone(channel.steps(levels)),
         channel.code_sources("freq_trim", freq_code),
         channel.code_sources("gain_trim", gain_code_value),
         channel.half_channel_instance("p"),
-        channel.SUPPORT,
         ".save v(phase_p0) v(ring_p)",
         ".control",
         f"tran 1n {stop:.6g}",
@@ -99,7 +98,7 @@ def _ring_edges(corner):
 
 def measure_frequency(corner, freq_code, gain_code_value=DEFAULT_GAIN_CODE):
     name = f"trim_freq{freq_code}"
-    deck = _half_channel_deck(freq_code, gain_code_value, [(0.0, 0.0)], WINDOW[1])
+    deck = _half_channel_deck(corner, freq_code, gain_code_value, [(0.0, 0.0)], WINDOW[1])
     spice.run(corner, name, deck, vdd=TRIM_VDD, temp=TRIM_TEMP, files=["phase.txt"])
     return measure.frequency(_ring_edges(corner), *WINDOW)
 
@@ -110,7 +109,7 @@ def measure_gain(corner, freq_code, gain_code_value):
     # the half channel sees the P input only; a differential level of 2 x GAIN_LEVEL
     # puts +GAIN_LEVEL on inp
     levels = [(start, 2 * value) for start, value in LEVEL_STEPS]
-    deck = _half_channel_deck(freq_code, gain_code_value, levels, GAIN_STOP)
+    deck = _half_channel_deck(corner, freq_code, gain_code_value, levels, GAIN_STOP)
     spice.run(corner, name, deck, vdd=TRIM_VDD, temp=TRIM_TEMP, files=["phase.txt"])
     edges = _ring_edges(corner)
     high = measure.frequency(edges, *LEVEL_WINDOWS[0])
