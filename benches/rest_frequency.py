@@ -2,16 +2,19 @@
 
 from osscar import channel, spice, testbench, trim
 
-STOP = 2.4e-6
-WINDOW = (channel.SETTLE_FALL + 0.2e-6, STOP)
+# No quantizer runs here, so en may rise at once, and settle falls 1.33 us later
+# as in the channel's own sequence.
+EN_RISE = 10e-9
+SETTLE_FALL = EN_RISE - channel.EN_RISE + channel.SETTLE_FALL
+WINDOW = (SETTLE_FALL + 0.1e-6, SETTLE_FALL + 0.4e-6)
 
 
 def main():
     corner = spice.Corner.from_environment()
     codes = trim.search(corner)
+    run = testbench.run(corner, "rest", codes, [(0.0, 0.0)], WINDOW[1], en_rise=EN_RISE,
+                        logic=False)
     for ring in channel.RINGS:
-        run = testbench.run(corner, f"rest_{ring}", codes, [(0.0, 0.0)], STOP,
-                            ring=ring, logic=False)
         freq = run.frequency(ring, *WINDOW)
         print(f"freq_{ring}_mhz = {freq / 1e6:.6g}")
         print(f"freq_mhz = {freq / 1e6:.6g}")

@@ -20,8 +20,8 @@ cshort in 0 1
 * next inverter, true input of this node's shifter and complement input of the previous one
 xnextp next out supply supply sg13_lv_pmos w=240u l=0.2u ng=24 as=44.2p ad=40.8p ps=268.84u pd=248.16u
 xnextn next out 0 0 sg13_lv_nmos w=64u l=0.35u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
-xtrue set out near 0 sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcomp reset out near 0 sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtrue set out near 0 sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u
+xcomp reset out near 0 sg13_lv_nmos w=7.2u l=0.5u ng=2 as=2.448p ad=1.224p ps=15.76u pd=7.88u
 vset set 0 {vdd}
 vreset reset 0 {vdd}
 cwire out 0 3f

@@ -88,6 +88,35 @@ ring load. Those decks were working decks and are not kept in the project.
   frequency budget of 1% for supply. The DC error falls with vdd and the input
   pair's channel-length modulation adds to it. This budget is still open.
 
+Ring and level shifters
+-----------------------
+
+The figures in this section come from ``ring_edges`` (``signoff sim``, one
+corner at a time) and from working decks of the ring alone, on the
+schematic.
+
+- The first level shifter had 18 devices (input pair, restore switches,
+  keepers, delay chains and an output stage). Eleven of them per ring made
+  0.5 us of ring cost 134 CPU-s at ``reltol=1e-4``, so no transistor bench
+  fitted the CI budget. The shifter now has 8 devices: the two
+  crossing-detecting inputs, a weak cross-coupled PMOS pair, an inverter on
+  the reset side and an output stage whose pull-up follows the inverted reset
+  and whose pull-down follows set. A microsecond of ring with its shifters
+  takes 26 to 29 CPU-s at typical (trapezoidal, ``reltol=1e-3``).
+- A trial 6-device shifter with one output inverter had rise and fall delays
+  four steps apart, so phase 0 fell at step 15 instead of 11 and the edge
+  order no longer matched the decoder. In the 8-device shifter both output
+  edges wait for the latch to flip, and the two delays match. The 22 edges lie
+  within 0.09 step of uniform at typical and 0.12 step at slow and fast.
+- With ``en`` low the ring supply is grounded, so neither input conducts and
+  the latch has no pull-down. Both latch nodes then sit near 0.93 V, the
+  output stage conducts through both devices, and one stopped ring draws
+  371 uA from vdd (operating point and a 2 us transient of the ring alone at
+  typical). This costs nothing while the channel runs, but the disabled
+  current is still open and listed in ``signoff/pending``.
+- The ring supply at 45 MHz at slow is 0.522 V against the 0.52 V headroom
+  budget, as it was with the old shifter. It is set by the ring stages.
+
 Quantizer and flow
 ------------------
 
@@ -120,11 +149,13 @@ Benches
   to go and the transient stopped on a too-small timestep at the ``iref``
   node. The reference is now a PMOS current source from the bench supply,
   which cannot lift the pin past vdd.
-- With ``reltol=1e-3`` the half channel with this ring stopped on a too-small
-  timestep at typical, with trapezoidal and with Gear integration,
-  and with a looser ``vntol``, ``abstol``, ``gmin`` or ``rshunt``. Only
-  ``reltol=1e-4`` ran through, so every bench uses it, and falls back to Gear
-  integration once if a run still stops.
+- With ``reltol=1e-3`` the half channel with the 18-device shifters stopped
+  on a too-small timestep at typical, with trapezoidal and with Gear
+  integration, and with a looser ``vntol``, ``abstol``, ``gmin`` or
+  ``rshunt``. The benches then used ``reltol=1e-4``. With the 8-device
+  shifter every bench runs at ``reltol=1e-3`` with trapezoidal integration
+  (``benches/parts.sp``), and a run that still stops is repeated once with
+  Gear integration.
 - The trim search first released ``settle`` 0.5 us after ``en``, while vcm was
   still falling from vdd. The inputs were left about 0.1 V away from vcm, and
   the pseudo-resistors need milliseconds to bring them back, so the probe

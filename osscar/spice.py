@@ -62,13 +62,14 @@ def run(corner, name, body, vdd=None, temp=None, files=()):
     body is the deck below the title, without models or cells. Every file named in
     files must exist after the run; the figures are the 'name = number' lines.
     A transient that stops on a too-small timestep is run once more with Gear
-    integration, which the kit's MOS models need now and then.
+    integration, which the kit's MOS models need now and then. The option goes
+    last, so that it overrides the bench parts' own.
     """
     try:
         return _run(corner, name, body, vdd, temp, files)
     except TimestepError:
         print(f"{name}: timestep too small, run again with Gear integration")
-        return _run(corner, f"{name}_gear", ".option method=gear\n" + body, vdd, temp, files)
+        return _run(corner, f"{name}_gear", body + "\n.option method=gear", vdd, temp, files)
 
 
 class TimestepError(SimulationError):
