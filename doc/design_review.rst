@@ -133,3 +133,76 @@ Second review
        part, through the ring frequency's quasi-static sensitivity to each
        device, A-weighted and added.
      - not built; pending with the model
+
+Review of the first landing
+---------------------------
+
+The landed netlists and benches were read and the ring was simulated alone
+at typical. These findings changed the ring's shifter, the benches and the
+logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The 18-device level shifter made 0.5 us of ring cost 130 CPU-s at
+       ``reltol=1e-4`` and stopped on a too-small timestep at 1e-3, so no
+       transistor bench fitted CI.
+     - fatal for CI
+     - A shifter of 8 devices with the same crossing-detecting
+       input and equal rise and fall delays.
+     - ``ring_edges`` (project row ``ring_edges``, 22 edges within 0.25 step
+       at every corner) and the CPU table in ``doc/cpu_time.rst``
+   * - L2
+     - Every transistor bench sat outside ``signoff run``, so
+       ``channel_typical`` was never measured.
+     - fatal for sign-off
+     - Every transistor bench is in ``signoff/osscar.toml`` and runs at every
+       locked corner in CI. The flow bench builds the routed logic itself,
+       beside the simulations.
+     - ``signoff run signoff/osscar.toml`` in ``.ci/run``
+   * - L3
+     - Seven benches repeated the three-run trim search at every corner.
+     - serious
+     - Only ``rest_frequency`` and ``channel`` run the trim search
+       (``osscar/trim.py``). The other benches are plain decks at fixed
+       codes, with the reason for each code beside it, and share
+       ``benches/parts.sp``.
+     - the same runs
+   * - L4
+     - The pseudo-resistor runs as a 0.5 GOhm thermal resistor, and its noise
+       is 2.6 times the shot noise of the gate current it carries.
+     - serious, noise
+     - None now. The front-end row is out of reach whatever the
+       pseudo-resistor does, and the three attempts are kept in
+       ``doc/attempts/``. Biasing the pseudo-resistor several thermal
+       voltages past zero is later work.
+     - ``front_end_noise`` (measured and printed as unmet); the improvement
+       stands in ``signoff/pending``
+   * - L5
+     - Every bench fed the channel from an ideal supply, and the staircase
+       had no small levels, so pulling between the rings could not show.
+     - serious
+     - The channel and linearity benches feed vdd through a package-like
+       impedance with on-chip MIM decoupling, and the staircase includes 0
+       and +-10 mV.
+     - ``linearity`` and ``channel``
+   * - L6
+     - The frequency trim was centred low: 30 MHz needed code 10 and code 15
+       reached only 8% above the target.
+     - serious
+     - Not yet taken. Centring both trims goes with the corner work.
+     - pending (``trim_range``)
+   * - L7
+     - Icarus computed ``$countones`` wrongly in about one run in ten of one
+       compiled binary, so words came out as multiples of 22.
+     - serious, logic
+     - The nearest-state distance is counted by a plain loop.
+     - ``tests/test_logic_repeat.py`` (the logic bench run several times
+       from one binary gives the same words each time)
