@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+import contextlib
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -16,7 +19,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_bench  # noqa: E402
 
 FLOW = ROOT / "flow"
+RTL = ROOT / "rtl" / "quantizer.sv"
 WORK = ROOT / "build" / "flow"
+RECORD = WORK / "sources.sha256"  # digest of the sources of the finished build
+LOCK = ROOT / "build" / "flow.lock"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "quantizer"
 NUM_CORES = 4
@@ -240,7 +246,9 @@ def logic_power(dirs, platform_dir, spef):
 
 
 def build(flow_home, platform_dir):
-    """The routed logic and its power report, made once by the build."""
+    """The routed logic and its power report, recorded with the digest of their sources."""
+    digest = source_digest()
+    RECORD.unlink(missing_ok=True)
     dirs = flow_dirs()
     for folder in dirs.values():
         shutil.rmtree(folder, ignore_errors=True)
@@ -248,42 +256,90 @@ def build(flow_home, platform_dir):
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}",
          f"WORK_HOME={WORK}", f"NUM_CORES={NUM_CORES}", "finish"], WORK / "flow.log")
     logic_power(dirs, platform_dir, readable_spef(dirs))
+    partial = RECORD.with_suffix(".partial")
+    partial.write_text(digest + "\n")
+    partial.replace(RECORD)
 
 
-def reported_power():
+# BUILD ON DEMAND
+# The signoff bench and the power bench's post both need the routed logic, and whichever
+# comes first builds it under an exclusive lock while the other waits. Readers hold a
+# shared lock so that no build starts under them.
+
+def source_digest():
+    digest = hashlib.sha256()
+    for path in [RTL] + sorted(FLOW.iterdir()):
+        if path.is_file():
+            content = path.read_bytes()
+            name = path.relative_to(ROOT).as_posix().encode()
+            digest.update(f"{len(name)} {len(content)}\n".encode() + name + content)
+    return digest.hexdigest()
+
+
+def is_current():
+    products = (flow_dirs()["results"] / "6_final.gds", WORK / "power.txt")
+    if not RECORD.exists() or not all(path.exists() for path in products):
+        return False
+    return RECORD.read_text().strip() == source_digest()
+
+
+def flow_setup():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    flow_home = os.environ.get("FLOW_HOME")
+    if missing or not flow_home or not Path(flow_home, "Makefile").exists():
+        raise FlowError(f"flow cannot run: missing {missing or 'FLOW_HOME'}")
+    return flow_home, Path(flow_home) / "platforms" / PLATFORM
+
+
+@contextlib.contextmanager
+def current_build(force=False):
+    """Holds a shared lock on a build of the present sources, building it first if needed."""
+    LOCK.parent.mkdir(parents=True, exist_ok=True)
+    with open(LOCK, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_SH)
+        if force or not is_current():
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            if force or not is_current():
+                flow_home, platform_dir = flow_setup()
+                start = time.monotonic()
+                build(flow_home, platform_dir)
+                print(f"flow built in {time.monotonic() - start:.0f} s of wall time")
+            fcntl.flock(handle, fcntl.LOCK_SH)
+        yield
+
+
+def read_power():
     report = WORK / "power.txt"
     if not report.exists():
-        raise FlowError(f"{report} is missing; run the build first")
+        raise FlowError(f"{report} is missing")
     match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", report.read_text(), re.M)
     if not match:
         raise FlowError("no total in the power report")
     return float(match.group(1)) * 1e6
 
 
-def main():
-    start = time.monotonic()
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    flow_home = os.environ.get("FLOW_HOME")
-    if missing or not flow_home or not Path(flow_home, "Makefile").exists():
-        print(f"flow cannot run: missing {missing or 'FLOW_HOME'}", file=sys.stderr)
-        return 1
-    platform_dir = Path(flow_home) / "platforms" / PLATFORM
+def reported_power():
+    """Logic power in uW, from a build of the present sources."""
+    with current_build():
+        return read_power()
 
+
+def main():
     try:
-        if "--build" in sys.argv[1:]:
-            build(flow_home, platform_dir)
-            print(f"flow took {time.monotonic() - start:.0f} s of wall time")
-            return 0
-        dirs = flow_dirs()
-        if not (dirs["results"] / "6_final.gds").exists():
-            raise FlowError("no routed layout; run the build first")
-        layout = drc_violations(dirs, platform_dir, False)
-        violations = routing_violations(dirs) + layout
-        density = drc_violations(dirs, platform_dir, True) - layout
-        spef = readable_spef(dirs)
-        slow, skew_slow = corner_slack(dirs, platform_dir, spef, "slow")
-        fast, skew_fast = corner_slack(dirs, platform_dir, spef, "fast")
-        power = reported_power()
+        _, platform_dir = flow_setup()
+        with current_build(force="--build" in sys.argv[1:]):
+            if "--build" in sys.argv[1:]:
+                return 0
+            start = time.monotonic()
+            dirs = flow_dirs()
+            layout = drc_violations(dirs, platform_dir, False)
+            violations = routing_violations(dirs) + layout
+            density = drc_violations(dirs, platform_dir, True) - layout
+            spef = readable_spef(dirs)
+            slow, skew_slow = corner_slack(dirs, platform_dir, spef, "slow")
+            fast, skew_fast = corner_slack(dirs, platform_dir, spef, "fast")
+            power = read_power()
     except (FlowError, OSError, ValueError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1

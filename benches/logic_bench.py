@@ -238,30 +238,41 @@ def simulate(work, name, events, force):
     return [lines[i:i + 3] for i in range(0, len(lines), 3)]
 
 
-def run(work):
+def compile_bench(work):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"{tool} is not installed", file=sys.stderr)
-            return None
-    events, schedule, edges = build_events(build_plan())
-    expected = expected_outputs(schedule, edges)
-
+            return False
     (work / "logic_bench.sv").write_text(TESTBENCH)
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-s", "logic_bench", "-o", str(work / "logic_bench.vvp"),
          str(RTL), str(work / "logic_bench.sv")], capture_output=True, text=True)
     if compiled.returncode != 0:
         print(compiled.stdout + compiled.stderr, file=sys.stderr)
-        return None
+        return False
+    return True
 
-    failures = 0
+
+def stimulus():
+    """Events of every counter lag, and the model's outputs that each must give."""
+    events, schedule, edges = build_events(build_plan())
+    cases = []
     for lag in COUNTER_LAGS:
         name = "ideal" if lag is None else f"lag_{lag:+.1f}"
         run_events = list(events)
         if lag is not None:
             for ring in ("p", "n"):
                 run_events += counter_events(ring, edges[ring], lag)
-        observed = simulate(work, name, run_events, lag is not None)
+        cases.append((name, run_events, lag is not None))
+    return cases, expected_outputs(schedule, edges)
+
+
+def simulate_cases(work, cases, expected):
+    """Mismatches summed over the cases, and each case's logged outputs, from the compiled bench."""
+    failures = 0
+    logs = {}
+    for name, events, force in cases:
+        observed = simulate(work, name, events, force)
         if observed is None:
             return None
         if len(observed) != len(expected):
@@ -270,7 +281,15 @@ def run(work):
             return None
         print(f"counters {name}:")
         failures += compare(observed, expected)
-    return failures
+        logs[name] = observed
+    return failures, logs
+
+
+def run(work):
+    if not compile_bench(work):
+        return None
+    result = simulate_cases(work, *stimulus())
+    return None if result is None else result[0]
 
 
 def compare(observed, expected):

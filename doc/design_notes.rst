@@ -137,6 +137,19 @@ Quantizer and flow
   and 4x buffers took logic power from 279 to 205 uW.
 - The ``rst_n`` maximum-delay constraint first counted the input delay and
   showed -57 ns. It now allows the input delay plus 5 ns.
+- Icarus returned wrong values of ``$countones`` in the nearest-state decoder.
+  A bench that sends all 2048 patterns through the decoder got two of them
+  wrong (0 and 11001100110) in every one of 100 runs, with two different
+  wrong answers, because the system function reads stale bits of a reused
+  buffer. The logic bench never saw it in 100 runs, because pattern 0 only
+  occurs under reset. The decoder now adds the bits in a plain loop, which a
+  Yosys equivalence check proved equal to the old RTL, and
+  ``tests/test_logic_repeat.py`` runs the 2048 patterns and the logic bench
+  three times from one binary.
+- The routed logic was first built by ``make`` ahead of ``signoff run``,
+  which kept the flow's 10 minutes off the simulations' cores. The flow bench
+  now builds it itself when ``build/flow`` holds no build of the present RTL
+  and flow files, under a lock that the power bench shares.
 
 Benches
 -------

@@ -204,5 +204,6 @@ logic.
        compiled binary, so words came out as multiples of 22.
      - serious, logic
      - The nearest-state distance is counted by a plain loop.
-     - ``tests/test_logic_repeat.py`` (the logic bench run several times
-       from one binary gives the same words each time)
+     - ``tests/test_logic_repeat.py``: every pattern through the decoder
+       against the model, and the logic bench three times from one binary
+       with the same words each time

@@ -160,14 +160,19 @@ module quantizer_ring (
   endfunction
 
   // A pattern outside the sequence takes the nearest state, and the earliest one on a tie.
+  // The distance adds the differing bits in a loop, because $countones in Icarus gave wrong
+  // counts in some runs of one compiled bench.
   function automatic logic [4:0] nearest_state(logic [10:0] pattern);
     int best_distance;
     int distance;
+    logic [10:0] mismatch;
     logic [4:0] best;
     best_distance = STAGES + 1;
     best = '0;
     for (int s = 0; s < STEPS; s++) begin
-      distance = $countones(pattern ^ state_pattern(s));
+      mismatch = pattern ^ state_pattern(s);
+      distance = 0;
+      for (int i = 0; i < STAGES; i++) distance += int'(mismatch[i]);
       if (distance < best_distance) begin
         best_distance = distance;
         best = 5'(s);
