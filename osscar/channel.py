@@ -129,7 +129,10 @@ def quantizer(test_mode=0, ring_select=0, reset_release=RESET_RELEASE):
     data = " ".join(f"data{bit}" for bit in reversed(range(13)))
     return "\n".join([
         f"xclock clk 0 clock delay={CLOCK_DELAY:.6g}",
-        f"vrst rst_pattern 0 pwl(0 0 {reset_release:.6g} 0 {reset_release + 1e-9:.6g} {{vdd}})",
+        # A pin that starts low gives the simulator no falling edge, and the
+        # synchronisers would never reset, so the host pulses rst_n low instead.
+        f"vrst rst_pattern 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n 0 {reset_release:.6g} 0 "
+        f"{reset_release + 0.1e-9:.6g} {{vdd}})",
         "xrst rst_pattern rst_n vdd_logic 0 logic_driver",
         f"vtest test_mode 0 {{vdd*{test_mode}}}",
         f"vselect ring_select 0 {{vdd*{ring_select}}}",

@@ -61,22 +61,31 @@ packages are installed by the Makefile into `build/venv`.
 |---|---|
 | `make` | builds the quantizer for co-simulation, routes it with the stock OpenROAD flow, and runs the whole channel at the typical corner |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
-| `make bench BENCH=linearity CORNER=slow` | runs one transistor bench at one corner |
+| `make bench BENCH=linearity CORNER=slow` | runs one bench of `signoff/osscar.toml` at one corner |
 
 `signoff` is a required tool. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
 in `signoff/pending`, which lists each figure not yet met and each part of the
 specification not yet built.
 
+Every transistor bench runs in `make test` at every locked corner. Only
+`channel` and `rest_frequency` run the production trim search
+(`osscar/trim.py`) first. The other benches are plain ngspice decks at fixed
+trim codes, with the reason for each code beside it, and share
+`benches/parts.sp` (package, reference current, clock, capture loads and the
+co-simulated quantizer). The flow bench builds the routed logic itself when
+`build/flow` holds no build of the present RTL, so the flow runs beside the
+simulations. `doc/cpu_time.rst` lists the CPU time of each bench.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: transconductor, mirror, bias, ring, and the channel parent |
+| `spice/` | one hand-written subcircuit a block: transconductor, mirror, bias, ring with its level shifters, and the channel parent |
 | `rtl/` | the quantizer |
 | `osscar/` | the production trim, the measurements, the testbench netlists and the quantizer's bit-exact model |
-| `benches/` | the benches that signoff runs |
+| `benches/` | the benches that signoff runs: decks, their posts, the trimmed command benches and the shared bench parts |
 | `flow/` | the OpenROAD flow's configuration for the quantizer |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the trim and the model; planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the CPU time of each bench |
+| `doc/` | design review, design notes, the recorded attempts on unmet rows and the CPU time of each bench |
