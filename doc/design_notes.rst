@@ -175,6 +175,12 @@ Benches
   frequency read 21 MHz instead of 27 MHz. The bias settles about 1 us after
   ``en``; the trim now releases ``settle`` at 1.1 us, and the channel's own
   sequence releases it 1.33 us after ``en``.
+- The whole-channel benches first held ``rst_n`` low from the start and
+  released it before the first clk edge. Icarus then saw neither a falling
+  edge nor a clk edge during reset, so no register was ever reset and every
+  word came out unknown, which the bridges turned into 0 (a code span of 0
+  at typical). The benches now pulse ``rst_n`` low from 1 ns, as a host
+  does after power-up.
 - The co-simulated quantizer costs about three times the CPU time of the
   rings it watches. It runs in the two benches that read words (``channel``
   and ``test_count``). The other benches drive ``settle`` from a pattern on the
