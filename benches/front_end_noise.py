@@ -1,38 +1,28 @@
-"""Front-end noise at the source, A-weighted, from .noise at the trimmed operating point."""
+"""A-weighted front-end noise at the source from the noise deck's input-referred spectrum."""
 
-import re
+import os
 from pathlib import Path
 
 import numpy as np
 
-from osscar import measure, spice, trim
+from osscar import measure
 
-DECK = Path(__file__).with_name("front_end_noise.sp")
+LOW = 10.0  # Hz, the spectrum's range
+HIGH = 100e3
 
 
-def noise_deck(codes):
-    """The noise deck's body with the trimmed codes and the ring's rest voltage."""
-    lines = DECK.read_text().splitlines()[1:]
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise spice.SimulationError(f"{DECK} must end with .end")
-    body = "\n".join(lines[:-1])
-    body, count = re.subn(r"(?m)^\.param gain_code=\S+ freq_code=\S+$",
-                          f".param gain_code={codes.gain} freq_code={codes.freq}", body)
-    body, rings = re.subn(r"(?m)^\.param ring_rest=\S+$",
-                          f".param ring_rest={codes.ring_volts:.4f}", body)
-    if count != 1 or rings != 1:
-        raise spice.SimulationError(f"{DECK} lacks its code or ring parameter line")
-    return body
+def total_noise(path):
+    spectrum = np.loadtxt(path, ndmin=2)
+    if spectrum.ndim != 2 or spectrum.shape[1] != 2:
+        raise measure.MeasureError(f"{path} must hold two columns")
+    freq, density = spectrum[:, 0], spectrum[:, 1]
+    if freq.size < 2 or not (np.isclose(freq[0], LOW) and np.isclose(freq[-1], HIGH)):
+        raise measure.MeasureError(f"{path} must run from {LOW} to {HIGH} Hz")
+    return measure.a_weighted_rms(freq, density)
 
 
 def main():
-    corner = spice.Corner.from_environment()
-    codes = trim.search(corner)
-    spice.run(corner, "front_end_noise", noise_deck(codes), files=["noise_spectrum.txt"])
-    spectrum = np.loadtxt(corner.folder / "noise_spectrum.txt", ndmin=2)
-    if spectrum.shape[1] != 2:
-        raise measure.MeasureError("noise spectrum must have two columns")
-    total = measure.a_weighted_rms(spectrum[:, 0], spectrum[:, 1])
+    total = total_noise(Path(os.environ["SIGNOFF_DIR"]) / "noise_spectrum.txt")
     print(f"noise_uvrms = {total * 1e6:.6g}")
 
 

@@ -1,19 +1,23 @@
 Front-end noise of the transconductor and bias, referred to the microphone source
 
-.param gain_code=8 freq_code=8 $ mid codes, for a trim search to override
-.param ring_rest=0.45 $ the ring's supply at rest, typical
+.include parts.sp
+
+* FIXED CODES
+* Gain code 8 is the degeneration that gives 88 MHz/V at the source at typical, and
+* frequency code 8 is the middle of the mirror's range, so the figures are those of a
+* typical part.
+.param gain_code=8 freq_code=8
+.param ring_rest=0.45 $ ring supply at rest at typical, the architecture's budget
 
 * SUPPLY
-vdd vdd 0 {vdd}
-vss vss 0 0
+vboard board_vdd 0 {vdd}
+xpackage board_vdd 0 vdd vss package
+vbench vdd_bench 0 {vdd}
 
 * REFERENCE CURRENT
-* 5 uA is forced into iref by a PMOS current source.
-iset set 0 5u
-xset set set vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsource iref set vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreference iref vdd_bench 0 reference
 
-* TRIM CODES AND CONTROLS
+* TRIM PINS AND CONTROLS
 vgain0 gain_trim0 0 {vdd*(gain_code-2*floor(gain_code/2))}
 vgain1 gain_trim1 0 {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
 vgain2 gain_trim2 0 {vdd*(floor(gain_code/4)-2*floor(gain_code/8))}
@@ -23,7 +27,7 @@ vfreq1 freq_trim1 0 {vdd*(floor(freq_code/2)-2*floor(freq_code/4))}
 vfreq2 freq_trim2 0 {vdd*(floor(freq_code/4)-2*floor(freq_code/8))}
 vfreq3 freq_trim3 0 {vdd*(floor(freq_code/8)-2*floor(freq_code/16))}
 ven en 0 {vdd}
-vsettle settle 0 0
+vsettle settle 0 0 $ released, as in normal operation
 
 * FRONT END
 xgm inp inn ring_p ring_n gain_trim0 gain_trim1 gain_trim2 gain_trim3 en vdd vss transconductor
@@ -38,8 +42,8 @@ vgate_n bias_n inn 0
 * its unstable equilibrium rather than its oscillation. Each output is therefore
 * held at the ring's rest voltage by a source whose current is the output. The
 * degenerated drain's current barely depends on the voltage it is held at.
-vring_p ring_p 0 {ring_rest}
-vring_n ring_n 0 {ring_rest}
+vring_p ring_p vss {ring_rest}
+vring_n ring_n vss {ring_rest}
 hout_p out_p 0 vring_p 1
 hout_n out_n 0 vring_n 1
 

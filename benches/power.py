@@ -1,22 +1,45 @@
 """Analog supply power of the channel at rest, plus the routed logic's reported power."""
 
-from benches.flow import reported_power
-from osscar import channel, spice, testbench, trim
+import os
+from pathlib import Path
 
-STOP = 2.4e-6
-WINDOW = (1.9e-6, 2.4e-6)
+from benches.flow import reported_power
+from osscar import measure, spice
+
+REFERENCE_CURRENT = 5e-6  # into iref, drawn from vdd on the chip
+REST = 0.1e-6  # after settle falls, before the window opens
+WAVES = ("i_board", "settle", "phase_p0", "phase_n0")
+
+
+def analog_power(time, columns, vdd):
+    """Mean power from the packaged supply after settle falls, with the reference's share.
+
+    Both rings must oscillate over the window, or the figure would be that of a
+    ring resting at its equilibrium. Returns the power and each ring's frequency.
+    """
+    released = measure.single_edge(time, columns["settle"], vdd / 2, "fall")
+    start, stop = released + REST, time[-1]
+    freq = {ring: measure.frequency(measure.crossings(time, columns[f"phase_{ring}0"], vdd / 2),
+                                    start, stop)
+            for ring in ("p", "n")}
+    current = -measure.average(time, columns["i_board"], start, stop)
+    if current <= 0:
+        raise measure.MeasureError("the channel draws no current from its supply")
+    return (current + REFERENCE_CURRENT) * vdd, freq
 
 
 def main():
-    corner = spice.Corner.from_environment()
-    codes = trim.search(corner)
-    run = testbench.run(corner, "power", codes, [(0.0, 0.0)], STOP, power=True, logic=False)
-    analog = run.supply_power(*WINDOW) * 1e6
-    reference = float(channel.IREF[:-1]) * 1e-6 * corner.vdd * 1e6
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, columns = spice.read_columns(folder / "waves.txt", WAVES)
+    analog, freq = analog_power(time, columns, vdd)
+    analog *= 1e6
+    for ring, value in freq.items():
+        print(f"freq_{ring}_mhz = {value / 1e6:.6g}")
+    print(f"analog_uw = {analog:.6g}")
     logic = reported_power()
-    print(f"analog_uw = {analog + reference:.6g}")
     print(f"logic_uw = {logic:.6g}")
-    print(f"total_uw = {analog + reference + logic:.6g}")
+    print(f"total_uw = {analog + logic:.6g}")
 
 
 if __name__ == "__main__":

@@ -153,3 +153,81 @@ def code_span(low_words, high_words):
     if low.size == 0 or high.size == 0:
         raise MeasureError("each level needs at least one word")
     return float(high.mean() - low.mean())
+
+
+# WINDOWS
+
+def single_edge(time, value, level, edge):
+    """Time of the one crossing of level in the given direction."""
+    found = crossings(time, value, level, edge)
+    if found.size != 1:
+        raise MeasureError(f"expected one {edge} edge through {level}, found {found.size}")
+    return float(found[0])
+
+
+def level_windows(time, value, levels, tolerance, hold=0.0):
+    """(first, last) time at which the waveform holds each level within tolerance.
+
+    Runs shorter than hold are taken as edges passing through the level and are
+    ignored. Each level must then be held over exactly one run, so a staircase
+    that returns to a level is refused.
+    """
+    time, value = _checked(time, value)
+    windows = []
+    for level in levels:
+        inside = np.abs(value - level) <= tolerance
+        starts = np.nonzero(inside & ~np.concatenate([[False], inside[:-1]]))[0]
+        stops = np.nonzero(inside & ~np.concatenate([inside[1:], [False]]))[0]
+        held = [(time[first], time[last]) for first, last in zip(starts, stops)
+                if last > first and time[last] - time[first] >= hold]
+        if len(held) != 1:
+            raise MeasureError(f"level {level} is held over {len(held)} runs, not one")
+        windows.append((float(held[0][0]), float(held[0][1])))
+    return windows
+
+
+def departure(time, value, start, tolerance):
+    """First time after start at which the waveform leaves its value at start."""
+    time, value = _checked(time, value)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"start {start} lies outside the waveform")
+    initial = np.interp(start, time, value)
+    away = np.nonzero((time > start) & (np.abs(value - initial) > tolerance))[0]
+    if away.size == 0:
+        raise MeasureError(f"the waveform never leaves {initial} after {start}")
+    return float(time[away[0]])
+
+
+def average(time, value, start, stop):
+    """Mean of the waveform over [start, stop], by the trapezoid rule."""
+    time, value = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("fewer than ten points in the window")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def word_windows(words, capture_edges, periods, latency=2):
+    """(word, first capture, last capture) for each word read at a time after its edge.
+
+    words is a list of (read time, word). A word registered on capture edge m
+    spans the captures at edges m - latency - periods and m - latency. Words
+    whose first capture lies before the first edge are left out.
+    """
+    capture_edges = np.asarray(capture_edges, dtype=float)
+    if periods < 1 or latency < 0:
+        raise MeasureError("periods must be positive and latency not negative")
+    if capture_edges.size < 2 or np.any(np.diff(capture_edges) <= 0):
+        raise MeasureError("capture edges must be at least two rising times")
+    found = []
+    for read, word in words:
+        last = int(np.searchsorted(capture_edges, read)) - 1 - latency
+        first = last - periods
+        if first < 0:
+            continue
+        found.append((word, float(capture_edges[first]), float(capture_edges[last])))
+    return found
