@@ -81,7 +81,7 @@ xload_n10 phase_n10 vdd_logic 0 capture_load
 .save v(phase_p0) v(phase_n0) v(mic_p) v(mic_n) v(settle)
 
 .control
-tran 1n 3280n
+tran 1n 3280n 0 0.5n
 wrdata waves.txt v(phase_p0) v(phase_n0) v(mic_p) v(mic_n) v(settle)
 .endc
 .end

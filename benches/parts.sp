@@ -1,4 +1,7 @@
 * OPTIONS
+* Every transient also limits its step to 0.5 ns. Without the limit a few mismatch
+* samples stopped on a too-small timestep at the package node as the rings started,
+* with trapezoidal and with Gear integration alike.
 .option method=trap reltol=1e-3
 
 * LOGIC CELLS

@@ -72,7 +72,7 @@ xload_n10 phase_n10 vdd_logic 0 capture_load
 .save i(vboard) v(settle) v(phase_p0) v(phase_n0)
 
 .control
-tran 1n 1500n
+tran 1n 1500n 0 0.5n
 wrdata waves.txt i(vboard) v(settle) v(phase_p0) v(phase_n0)
 .endc
 .end

@@ -74,7 +74,7 @@ xload_n10 phase_n10 vdd_logic 0 capture_load
 .save v(phase_p0) v(phase_n0) v(en) v(settle)
 
 .control
-tran 1n 2320n
+tran 1n 2320n 0 0.5n
 wrdata waves.txt v(phase_p0) v(phase_n0) v(en) v(settle)
 .endc
 .end

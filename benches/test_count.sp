@@ -81,7 +81,7 @@ xquantizer clk rst_n en test_mode ring_select
 
 .control
 * The first sum is registered on the 24th clk edge and read at the next falling edge.
-tran 1n 7900n
+tran 1n 7900n 0 0.5n
 wrdata waves.txt v(phase_p0) v(clk) v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12)
 .endc
 .end

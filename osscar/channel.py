@@ -12,6 +12,7 @@ SOURCE_CAP = "2p"
 IREF = "5u"
 RINGS = ("p", "n")
 PHASES = 11
+MAX_STEP = 0.5e-9  # as in every deck, see benches/parts.sp
 
 
 def bus(name, width):

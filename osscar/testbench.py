@@ -77,7 +77,7 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
          else channel.settle_source(en_rise - channel.EN_RISE + channel.SETTLE_FALL)),
         ".save " + " ".join(vectors),
         ".control",
-        f"tran 1n {stop:.6g}",
+        f"tran 1n {stop:.6g} 0 {channel.MAX_STEP:.6g}",
         "wrdata waves.txt " + " ".join(vectors),
         ".endc",
     ])

@@ -81,7 +81,7 @@ def _half_channel_deck(corner, freq_code, gain_code_value, levels, stop):
         channel.half_channel_instance("p"),
         ".save v(phase_p0) v(ring_p)",
         ".control",
-        f"tran 1n {stop:.6g}",
+        f"tran 1n {stop:.6g} 0 {channel.MAX_STEP:.6g}",
         "wrdata phase.txt v(phase_p0) v(ring_p)",
         ".endc",
     ])
