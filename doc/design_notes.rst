@@ -169,6 +169,13 @@ Benches
   shifter every bench runs at ``reltol=1e-3`` with trapezoidal integration
   (``benches/parts.sp``), and a run that still stops is repeated once with
   Gear integration.
+- With the supply fed through the package, two of the five mismatch samples
+  of ``linearity`` stopped on a too-small timestep at the package's bond node
+  about 0.36 us into the run, as the rings started. Gear integration stopped
+  sample 5 at the same place, a 0.5 pF pin capacitance on the bond node and
+  trapezoidal damping (``xmu=0.3``) did not help, and a step limit of 0.5 ns
+  ran both samples through at about the same CPU time. Every transient now
+  limits its step to 0.5 ns.
 - The trim search first released ``settle`` 0.5 us after ``en``, while vcm was
   still falling from vdd. The inputs were left about 0.1 V away from vcm, and
   the pseudo-resistors need milliseconds to bring them back, so the probe
