@@ -60,3 +60,53 @@ Trapezoidal integration at ``reltol=1e-3`` ran through at every corner on
 the ring and at typical on the whole channel, so every bench uses it
 (``benches/parts.sp``). The package and its decoupling cost nothing
 measurable.
+
+Benches in CI
+-------------
+
+The times below are the wall time of each run in one CI run of
+``signoff run signoff/osscar.toml`` on a clean clone, with every core busy
+(one ngspice thread a run, so each is close to that run's CPU time). The
+command benches include the three half-channel runs of the trim search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+   * - ``channel`` (trim, then the whole channel with the co-simulated
+       quantizer, 3.86 us)
+     - 3 corners
+     - 18 to 23
+   * - ``test_count`` (P ring with the co-simulated quantizer, 7.9 us)
+     - 3 corners
+     - 16 to 23
+   * - ``rest_frequency`` (trim, then the whole channel, 1.74 us)
+     - 3 corners at -20 and 85 C
+     - 6.6 to 7.8
+   * - ``linearity`` (whole channel, 3.28 us)
+     - 3 corners and 5 mismatch samples
+     - 5.7 to 7.4
+   * - ``startup`` (whole channel, 2.32 us)
+     - 3 corners
+     - 3.0 to 3.7
+   * - ``power`` (whole channel, 1.5 us, then the routed logic's report)
+     - typical
+     - 9.1, most of it waiting for the flow
+   * - ``flow`` (routed logic built on 4 cores, then checked)
+     - once
+     - 9.8
+   * - ``ring_edges`` (ring alone, 0.64 us, once more at slow and fast after
+       rescaling the currents)
+     - 3 corners
+     - 0.4 to 0.8
+   * - ``front_end_noise`` (.op and .noise)
+     - 3 corners at -20 and 85 C
+     - under 0.1
+
+The spec check took 44 minutes of wall time, and the planted faults, which
+rerun ``rest_frequency`` at every corner and ``logic_bench``, took 10 more.
+The whole ``.ci/run`` took 57 minutes (288 CPU-minutes), against the
+30-minute aim. The longest single runs (``channel`` and ``test_count``) set
+the critical path.

@@ -24,8 +24,8 @@ First review
      - fatal
      - Gain is budgeted at the source (88 MHz/V there, about 106 MHz/V at the
        gate) and the degeneration is sized from the ring's measured df/dI.
-     - ``channel_typical`` and ``channel`` (code span through 2 pF); the bench
-       exists but is not in CI yet (pending)
+     - ``channel_typical`` and ``channel`` (code span through 2 pF), met at
+       every corner in CI
    * - R2
      - At the slow corner on the fastest input peak, 5.5 kOhm of wcs rppd left
        0.04 V across the input PMOS, which fell into triode.
@@ -33,8 +33,8 @@ First review
      - Degeneration drop about 0.17 V at rest and 0.33 V on the peak, input
        PMOS kept 50 mV above its saturation voltage, vcm high enough for the
        mirror's sink.
-     - ``linearity`` at the slow corner (the +340 mV step is the peak); not in
-       CI yet (pending)
+     - ``linearity`` at the slow corner, where the +340 mV step is the peak,
+       met in CI
    * - R3
      - The 2 nm input gate leaks tens of pA to nA; its shot noise through the
        pseudo-resistor, with the PMOS flicker noise, sets a floor of about 13
@@ -51,13 +51,14 @@ First review
      - serious
      - About 120 uA a ring, a ring budget of 3.5 uV and 1.2 uV of
        quantization noise for both rings.
-     - ``power`` (not in CI yet) and the model (not built); both pending
+     - ``power`` in CI; the ring and quantization noise budgets wait for the
+       model (pending)
    * - R5
      - x_p - x_n gives a negative word for a positive input.
      - serious
      - The word is x_n - x_p.
-     - the quantizer model tests and ``logic_bench``; the signed span in
-       ``channel`` is pending
+     - the quantizer model tests, ``logic_bench``, and the signed span of
+       ``channel`` in CI
    * - R6
      - A 10% duty error moves the falling edges by 2.2 steps and breaks the
        22-state decode.
@@ -65,7 +66,7 @@ First review
      - Every edge within 0.25 step of uniform from 15 to 45 MHz; the decoder
        maps any pattern to the nearest state.
      - nearest-state decoding in the quantizer model tests and
-       ``logic_bench``; the edge-spacing bench is pending
+       ``logic_bench``, and ``ring_edges`` (project row) at every corner
    * - R7
      - After the frequency trim the gain spread over corners is 2.07 to 1,
        more than the channel row allows.
@@ -78,8 +79,8 @@ First review
        test-count row.
      - serious
      - The bench interpolates the ring phase at each capture edge.
-     - the phase interpolation's unit test at two clock alignments;
-       ``test_count`` is pending
+     - the phase interpolation's unit test at two clock alignments, and
+       ``test_count`` at every corner
    * - R9
      - A 5-bit counter wraps above 96 MHz, reached 9 dB over full scale.
      - serious
@@ -91,14 +92,12 @@ First review
      - serious
      - Short interpolating trim runs, one linearity staircase, channel runs
        under 8 us, CPU time kept per bench.
-     - the CPU table in ``doc/cpu_time.rst``, which shows the transistor
-       benches still far over the budget
+     - the CPU table in ``doc/cpu_time.rst`` and the CI run time
    * - R11
      - The rest-frequency budget closed only by adding worst cases.
      - minor
      - Trim step at most 3%, drift within -9% and +10%, supply within 1%.
-     - ``rest_frequency`` at every corner and both temperatures; not in CI
-       yet (pending)
+     - ``rest_frequency`` at every corner and both temperatures, met in CI
 
 Second review
 -------------

@@ -27,27 +27,31 @@ the rest frequency and gain of each part.
 
 ## Results
 
-Figures below come from the runs named beside them. Transistor rows that no
-run has measured yet on the final blocks say so; `signoff/pending` lists each
-of them with its reason.
+Every figure below comes from `signoff run signoff/osscar.toml` as `make test`
+runs it in CI, on the schematic (transistor rows, with estimated wire loads),
+the RTL or the routed logic. Where a row holds at several corners or
+temperatures, the range over all of them is given. `signoff/pending` lists
+every row that is not met, with its reason.
 
 | Row | Limit | Result | From |
 |---|---|---|---|
-| Signed code span, typical (channel_typical) | 396 to 484 codes | not measured yet | `channel` bench, schematic; outside the CI budget for now |
-| Signed code span, every corner (channel) | 330 to 550 codes | not measured yet | as above |
-| Front-end noise, A-weighted at the source | at most 5 uVrms | 52.9 uVrms at typical, 42.2 at slow, 71.7 at fast (27 C), unmet | `benches/front_end_noise.sp` at codes 8/8 with a 0.45 V ring stand-in, schematic |
+| Signed code span, typical (channel_typical) | 396 to 484 codes | 442 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 6/5, schematic |
+| Signed code span, every corner (channel) | 330 to 550 codes | 433 (slow), 442 (typical), 451 (fast), met | `channel`, schematic |
+| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.2 to 80.6 uVrms, out of reach | `front_end_noise`, .noise at codes 8/8, -20 and 85 C at each corner, schematic |
 | Total noise, A-weighted | at most 7 uVrms | not built | Python model |
-| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | not measured at the corners; trim probes gave 26.7 MHz at code 4 and 30.9 MHz at code 12 | trim probe runs of `osscar/trim.py` (half channel) at typical, 1.2 V, 27 C, schematic |
-| Linearity over +-340 mV | at most 1% of span | not measured yet | `linearity` bench, schematic |
-| Start-up from enable | at most 2 us | not measured yet | `startup` bench, schematic |
-| Test-mode count against transient | at most 0.1% | not measured yet | `test_count` bench, schematic with the RTL |
-| Power at typical and 1.2 V | at most 700 uW | logic 205 uW; analog not measured yet | routed logic's power report |
+| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.1 to 33.1 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner, schematic |
+| Linearity over +-340 mV | at most 1% of span | 0.24 to 0.36%, met | `linearity`, both rings through the package, gain code 15, schematic |
+| Linearity over five mismatch samples | at most 1% of span | 0.32 to 0.37%, met | `linearity` at typical, fixed seeds, schematic |
+| Start-up from enable | at most 2 us | 0.83 to 1.04 us, met | `startup`, codes 0/0, schematic |
+| Test-mode count against transient | at most 0.1% | 0.0025 to 0.0091%, met | `test_count`, P ring with the co-simulated quantizer, schematic |
+| Power at typical and 1.2 V | at most 700 uW | 622 uW (analog 413, logic 209), met | `power` at frequency code 15, schematic, and the routed logic's power report |
 | Model gain against transistors | at most 3% | not built | Python model |
-| Logic bench failures | 0 words | 0 | `signoff run`, RTL in Icarus |
-| Unknown outputs after reset | 0 bits | 0 | `signoff run`, RTL in Icarus |
-| Slack at slow, 5% derate | at least 0 ns | 0.348 ns | `signoff run`, routed logic |
-| Slack at fast, 5% derate | at least 0 ns | 0.119 ns | `signoff run`, routed logic |
-| Routing and DRC violations | 0 | 0 (density rules left to the chip: 14) | `signoff run`, routed logic |
+| Ring edges from uniform (project row) | at most 0.25 step | 0.090 to 0.117 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz, schematic |
+| Logic bench failures | 0 words | 0 | `logic_bench`, RTL in Icarus |
+| Unknown outputs after reset | 0 bits | 0 | `reset_test`, RTL in Icarus |
+| Slack at slow, 5% derate | at least 0 ns | 0.314 ns | `flow`, routed logic |
+| Slack at fast, 5% derate | at least 0 ns | 0.106 ns | `flow`, routed logic |
+| Routing and DRC violations | 0 | 0 (density rules left to the chip: 14) | `flow`, routed logic |
 
 ## Set-up and use
 
