@@ -188,6 +188,10 @@ Benches
   word came out unknown, which the bridges turned into 0 (a code span of 0
   at typical). The benches now pulse ``rst_n`` low from 1 ns, as a host
   does after power-up.
+- The first linearity staircase held its -340 mV level from the start,
+  through settle. That level then became the inputs' DC level, and every
+  later step was measured from it. The staircase now starts from 0 V and
+  steps after settle has fallen.
 - The co-simulated quantizer costs about three times the CPU time of the
   rings it watches. It runs in the two benches that read words (``channel``
   and ``test_count``). The other benches drive ``settle`` from a pattern on the
