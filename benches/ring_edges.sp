@@ -14,7 +14,7 @@ xdiode bias bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.
 xsource supply bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
 * RING
-xring supply phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 shift_vdd 0 ring
+xring supply phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 shift_vdd shift_vdd 0 ring
 
 * QUANTIZER INPUTS
 * capture flop input and its route, sized as in the channel benches

@@ -48,7 +48,7 @@ cmic_n mic_n inn 2p
 * The N half's drain is left without its ring, so it carries no current and sits
 * near vdd, which changes neither the bias nor the P ring.
 xgm inp inn ring_p ring_n gain_trim0 gain_trim1 gain_trim2 gain_trim3 en vdd vss transconductor
-xring ring_p phase_p0 phase_p1 phase_p2 phase_p3 phase_p4 phase_p5 phase_p6 phase_p7 phase_p8 phase_p9 phase_p10 vdd vss ring
+xring ring_p phase_p0 phase_p1 phase_p2 phase_p3 phase_p4 phase_p5 phase_p6 phase_p7 phase_p8 phase_p9 phase_p10 en vdd vss ring
 xmirror iref freq_trim0 freq_trim1 freq_trim2 freq_trim3 en irep vdd vss mirror
 xbias irep inp inn vcm gain_trim0 gain_trim1 gain_trim2 gain_trim3 settle en vdd vss bias
 cw_ring_p ring_p vss 20f $ as in the channel

@@ -109,11 +109,15 @@ schematic.
   edges wait for the latch to flip, and the two delays match. The 22 edges lie
   within 0.09 step of uniform at typical and 0.12 step at slow and fast.
 - With ``en`` low the ring supply is grounded, so neither input conducts and
-  the latch has no pull-down. Both latch nodes then sit near 0.93 V, the
-  output stage conducts through both devices, and one stopped ring draws
+  the latch had no pull-down. Both latch nodes then sat near 0.93 V, the
+  output stage conducted through both devices, and one stopped ring drew
   371 uA from vdd (operating point and a 2 us transient of the ring alone at
-  typical). This costs nothing while the channel runs, but the disabled
-  current is still open and listed in ``signoff/pending``.
+  typical). Each shifter now has a minimum NMOS that holds its set node low
+  while ``en`` is low, driven by one inverter in the ring. The output then
+  rests high with its pull-down off. A disabled ring draws 30 nA at typical,
+  0.3 nA at slow and 1.3 uA at fast (operating point and a 2 us transient of
+  the ring alone), and ring_edges stays at 0.091, 0.118 and 0.114 step at
+  typical, slow and fast (``signoff sim`` on the schematic).
 - The ring supply at 45 MHz at slow is 0.522 V against the 0.52 V headroom
   budget, as it was with the old shifter. It is set by the ring stages.
 

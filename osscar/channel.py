@@ -89,7 +89,7 @@ def half_channel_instance(ring):
     """
     other = "n" if ring == "p" else "p"
     return (f"xgm inp inn ring_p ring_n {bus('gain_trim', 4)} en vdd vss transconductor\n"
-            f"xring ring_{ring} {bus(f'phase_{ring}', PHASES)} vdd vss ring\n"
+            f"xring ring_{ring} {bus(f'phase_{ring}', PHASES)} en vdd vss ring\n"
             f"xmirror iref {bus('freq_trim', 4)} en irep vdd vss mirror\n"
             f"xbias irep inp inn vcm {bus('gain_trim', 4)} settle en vdd vss bias\n"
             "cw_ring_p ring_p vss 20f\ncw_ring_n ring_n vss 20f\ncw_inp inp vss 5f\n"

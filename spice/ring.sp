@@ -1,4 +1,4 @@
-.subckt ring supply phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 vdd vss
+.subckt ring supply phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 en vdd vss
 
 * RING
 xringp0 node1 node0 supply supply sg13_lv_pmos w=240u l=0.2u ng=24 as=44.2p ad=40.8p ps=268.84u pd=248.16u $ short channel, wide for node capacitance
@@ -36,6 +36,14 @@ cnode8 node8 vss 3f $ estimated wire load
 cnode9 node9 vss 3f $ estimated wire load
 cnode10 node10 vss 3f $ estimated wire load
 
+* DISABLE
+* With en low the ring supply is grounded and neither input conducts, so each
+* shifter's set node is pulled low: the output then rests high with its pull-down
+* off, instead of both output devices conducting.
+xoffp off en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter, static signal
+xoffn off en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum inverter, static signal
+coff off vss 3f $ estimated wire load
+
 * LEVEL SHIFTERS
 * Each input NMOS has its source on the other ring node, so a side pulls down only
 * once its own node has risen above the other one. The output is pulled up by a
@@ -52,6 +60,7 @@ xresetinvp0 reset_inverse0 reset0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn0 reset_inverse0 reset0 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp0 phase0 reset_inverse0 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn0 phase0 set0 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff0 set0 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase0 phase0 vss 3f $ estimated wire load
 
 * shifter 1
@@ -63,6 +72,7 @@ xresetinvp1 reset_inverse1 reset1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn1 reset_inverse1 reset1 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp1 phase1 reset_inverse1 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn1 phase1 set1 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff1 set1 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase1 phase1 vss 3f $ estimated wire load
 
 * shifter 2
@@ -74,6 +84,7 @@ xresetinvp2 reset_inverse2 reset2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn2 reset_inverse2 reset2 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp2 phase2 reset_inverse2 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn2 phase2 set2 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff2 set2 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase2 phase2 vss 3f $ estimated wire load
 
 * shifter 3
@@ -85,6 +96,7 @@ xresetinvp3 reset_inverse3 reset3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn3 reset_inverse3 reset3 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp3 phase3 reset_inverse3 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn3 phase3 set3 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff3 set3 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase3 phase3 vss 3f $ estimated wire load
 
 * shifter 4
@@ -96,6 +108,7 @@ xresetinvp4 reset_inverse4 reset4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn4 reset_inverse4 reset4 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp4 phase4 reset_inverse4 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn4 phase4 set4 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff4 set4 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase4 phase4 vss 3f $ estimated wire load
 
 * shifter 5
@@ -107,6 +120,7 @@ xresetinvp5 reset_inverse5 reset5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn5 reset_inverse5 reset5 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp5 phase5 reset_inverse5 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn5 phase5 set5 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff5 set5 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase5 phase5 vss 3f $ estimated wire load
 
 * shifter 6
@@ -118,6 +132,7 @@ xresetinvp6 reset_inverse6 reset6 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn6 reset_inverse6 reset6 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp6 phase6 reset_inverse6 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn6 phase6 set6 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff6 set6 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase6 phase6 vss 3f $ estimated wire load
 
 * shifter 7
@@ -129,6 +144,7 @@ xresetinvp7 reset_inverse7 reset7 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn7 reset_inverse7 reset7 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp7 phase7 reset_inverse7 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn7 phase7 set7 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff7 set7 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase7 phase7 vss 3f $ estimated wire load
 
 * shifter 8
@@ -140,6 +156,7 @@ xresetinvp8 reset_inverse8 reset8 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn8 reset_inverse8 reset8 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp8 phase8 reset_inverse8 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn8 phase8 set8 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff8 set8 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase8 phase8 vss 3f $ estimated wire load
 
 * shifter 9
@@ -151,6 +168,7 @@ xresetinvp9 reset_inverse9 reset9 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 xresetinvn9 reset_inverse9 reset9 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp9 phase9 reset_inverse9 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn9 phase9 set9 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff9 set9 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase9 phase9 vss 3f $ estimated wire load
 
 * shifter 10
@@ -162,6 +180,7 @@ xresetinvp10 reset_inverse10 reset10 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0
 xresetinvn10 reset_inverse10 reset10 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longer than minimum for a lower threshold
 xoutp10 phase10 reset_inverse10 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn10 phase10 set10 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
+xoff10 set10 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
 cphase10 phase10 vss 3f $ estimated wire load
 
 .ends
