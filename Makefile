@@ -11,7 +11,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl flow channel bench test unit signoff clean
+.PHONY: all venv rtl flow channel bench test unit signoff crossed clean
 
 all: venv rtl flow channel
 
@@ -31,6 +31,17 @@ flow: build/flow/power.txt
 build/flow/power.txt: rtl/quantizer.sv $(wildcard flow/*) benches/flow.py benches/logic_bench.py
 	$(PYTHON) benches/flow.py --build
 
+# LAYOUT
+# The drawn ring, then Magic's extraction with its fingers merged, which the ring's
+# benches simulate.
+.PHONY: gds layout
+gds: venv
+	$(PYTHON) layout/ring.py
+
+layout: gds
+	signoff extract layout/extract.toml ring
+	$(PYTHON) layout/merge_fingers.py build/extracted/ring.spice build/layout/ring_extracted.spice
+
 # TRANSISTOR BENCHES
 # One bench at one corner, while designing.
 BENCH ?= channel
@@ -46,10 +57,26 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # The flow bench builds the routed logic itself, beside the transistor benches.
-signoff: venv rtl
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+# The configurations run side by side, each with its own log, printed in turn.
+signoff: venv rtl layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSED_BENCHES := ring_edges front_end_noise startup bias_startup loop_gain rest_frequency
+CROSSED_CORNERS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+crossed: venv rtl layout
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim tests/cases/crossed_corners.toml $$bench --corner $$corner \
+	    --out build/signoff/crossed_$${bench}_$$corner || exit 1; \
+	done; done
 
 test: unit signoff
 

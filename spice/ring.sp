@@ -24,25 +24,12 @@ xringn9 node10 node9 vss vss sg13_lv_nmos w=64u l=0.35u ng=8 as=13.6p ad=10.88p 
 xringp10 node0 node10 supply supply sg13_lv_pmos w=240u l=0.2u ng=24 as=44.2p ad=40.8p ps=268.84u pd=248.16u $ short channel, wide for node capacitance
 xringn10 node0 node10 vss vss sg13_lv_nmos w=64u l=0.35u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ matches pull-up at ring voltage
 
-cnode0 node0 vss 3f $ estimated wire load
-cnode1 node1 vss 3f $ estimated wire load
-cnode2 node2 vss 3f $ estimated wire load
-cnode3 node3 vss 3f $ estimated wire load
-cnode4 node4 vss 3f $ estimated wire load
-cnode5 node5 vss 3f $ estimated wire load
-cnode6 node6 vss 3f $ estimated wire load
-cnode7 node7 vss 3f $ estimated wire load
-cnode8 node8 vss 3f $ estimated wire load
-cnode9 node9 vss 3f $ estimated wire load
-cnode10 node10 vss 3f $ estimated wire load
-
 * DISABLE
 * With en low the ring supply is grounded and neither input conducts, so each
 * shifter's set node is pulled low: the output then rests high with its pull-down
 * off, instead of both output devices conducting.
 xoffp off en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter, static signal
 xoffn off en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum inverter, static signal
-coff off vss 3f $ estimated wire load
 
 * LEVEL SHIFTERS
 * Each input NMOS has its source on the other ring node, so a side pulls down only
@@ -61,7 +48,6 @@ xresetinvn0 reset_inverse0 reset0 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp0 phase0 reset_inverse0 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn0 phase0 set0 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff0 set0 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase0 phase0 vss 3f $ estimated wire load
 
 * shifter 1
 xtrue1 set1 node1 node2 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -73,7 +59,6 @@ xresetinvn1 reset_inverse1 reset1 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp1 phase1 reset_inverse1 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn1 phase1 set1 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff1 set1 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase1 phase1 vss 3f $ estimated wire load
 
 * shifter 2
 xtrue2 set2 node2 node3 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -85,7 +70,6 @@ xresetinvn2 reset_inverse2 reset2 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp2 phase2 reset_inverse2 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn2 phase2 set2 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff2 set2 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase2 phase2 vss 3f $ estimated wire load
 
 * shifter 3
 xtrue3 set3 node3 node4 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -97,7 +81,6 @@ xresetinvn3 reset_inverse3 reset3 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp3 phase3 reset_inverse3 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn3 phase3 set3 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff3 set3 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase3 phase3 vss 3f $ estimated wire load
 
 * shifter 4
 xtrue4 set4 node4 node5 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -109,7 +92,6 @@ xresetinvn4 reset_inverse4 reset4 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp4 phase4 reset_inverse4 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn4 phase4 set4 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff4 set4 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase4 phase4 vss 3f $ estimated wire load
 
 * shifter 5
 xtrue5 set5 node5 node6 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -121,7 +103,6 @@ xresetinvn5 reset_inverse5 reset5 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp5 phase5 reset_inverse5 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn5 phase5 set5 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff5 set5 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase5 phase5 vss 3f $ estimated wire load
 
 * shifter 6
 xtrue6 set6 node6 node7 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -133,7 +114,6 @@ xresetinvn6 reset_inverse6 reset6 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp6 phase6 reset_inverse6 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn6 phase6 set6 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff6 set6 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase6 phase6 vss 3f $ estimated wire load
 
 * shifter 7
 xtrue7 set7 node7 node8 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -145,7 +125,6 @@ xresetinvn7 reset_inverse7 reset7 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp7 phase7 reset_inverse7 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn7 phase7 set7 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff7 set7 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase7 phase7 vss 3f $ estimated wire load
 
 * shifter 8
 xtrue8 set8 node8 node9 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -157,7 +136,6 @@ xresetinvn8 reset_inverse8 reset8 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp8 phase8 reset_inverse8 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn8 phase8 set8 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff8 set8 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase8 phase8 vss 3f $ estimated wire load
 
 * shifter 9
 xtrue9 set9 node9 node10 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -169,7 +147,6 @@ xresetinvn9 reset_inverse9 reset9 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p 
 xoutp9 phase9 reset_inverse9 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn9 phase9 set9 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff9 set9 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase9 phase9 vss 3f $ estimated wire load
 
 * shifter 10
 xtrue10 set10 node10 node0 vss sg13_lv_nmos w=4.2u l=0.5u ng=2 as=1.428p ad=0.714p ps=9.76u pd=4.88u $ true input, source on complement; 0.5u gives most current per width at 0.3 V
@@ -181,6 +158,5 @@ xresetinvn10 reset_inverse10 reset10 vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.10
 xoutp10 phase10 reset_inverse10 vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 ns edge into the quantizer input
 xoutn10 phase10 set10 vss vss sg13_lv_nmos w=0.4u l=0.35u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low threshold follows a rising set early, matches the pull-up
 xoff10 set10 off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, adds under 0.2 fF to the set node; holds it low while disabled
-cphase10 phase10 vss 3f $ estimated wire load
 
 .ends

@@ -1,0 +1,117 @@
+"""Merge the fingers of each transistor in an extracted netlist into one instance."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# Magic writes every finger as its own device. Fingers that share gate, bulk, width,
+# length and the pair of diffusion nets become one instance with m equal to their
+# count and their mean junction areas, which the model evaluates once. The fingers
+# stay single-finger devices, because the kit's model gives a device's outer fringe
+# capacitance to it once whatever its ng, and ng fingers would drop all but one.
+
+TRANSISTOR = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", re.IGNORECASE)
+CAPACITOR = re.compile(r"^c\S*\s+\S+\s+\S+\s+\S+$", re.IGNORECASE)
+PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+
+class NetlistError(ValueError):
+    """A line that the merge does not understand."""
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def parameters(text):
+    values = {}
+    for word in text.split():
+        match = PARAMETER.match(word)
+        if not match:
+            raise NetlistError(f"not a parameter: {word}")
+        values[match.group(1).lower()] = match.group(2)
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"transistor without {key}: {text}")
+    return values
+
+
+def merge(text):
+    """The netlist text with parallel fingers merged; capacitors and other lines kept."""
+    groups = {}
+    kept = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            raise NetlistError("continuation lines are not expected in Magic's netlist")
+        match = TRANSISTOR.match(stripped)
+        if match:
+            drain, gate, source, bulk, model, rest = match.groups()
+            values = parameters(rest)
+            low, high = sorted((drain, source))
+            if number(values.get("ng", "1")) != 1 or number(values.get("m", "1")) != 1:
+                raise NetlistError(f"a finger with ng or m already set: {stripped}")
+            key = (model, gate, bulk, low, high, number(values["w"]), number(values["l"]))
+            if key not in groups:
+                groups[key] = {"w": values["w"], "l": values["l"], "m": 0, "as": 0.0, "ad": 0.0,
+                               "ps": 0.0, "pd": 0.0, "extra": {}}
+                kept.append(key)
+            group = groups[key]
+            swapped = drain != low
+            group["m"] += 1
+            for name in ("as", "ad", "ps", "pd"):
+                target = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[name] if swapped else name
+                group[target] += number(values.get(name, "0"))
+            for name, value in values.items():
+                if name not in SUMMED + ("l", "ng", "m"):
+                    group["extra"][name] = value
+            continue
+        if stripped.lower().startswith("x"):
+            raise NetlistError(f"unexpected instance: {stripped}")
+        if stripped and stripped[0].lower() not in "c.*":
+            raise NetlistError(f"unexpected element: {stripped}")
+        if stripped.lower().startswith("c") and not CAPACITOR.match(stripped):
+            raise NetlistError(f"garbled capacitor: {stripped}")
+        kept.append(line)
+
+    if not groups:
+        raise NetlistError("no transistors found")
+    lines = []
+    for index, item in enumerate(kept):
+        if isinstance(item, tuple):
+            model, gate, bulk, low, high, _, _ = item
+            group = groups[item]
+            count = group["m"]
+            mean = {name: group[name] / count for name in ("as", "ad", "ps", "pd")}
+            extra = " ".join(f"{name}={value}" for name, value in group["extra"].items())
+            lines.append(f"X{index} {low} {gate} {high} {bulk} {model} w={group['w']} l={group['l']} "
+                         f"m={count} as={mean['as']:.6g} ad={mean['ad']:.6g} "
+                         f"ps={mean['ps']:.6g} pd={mean['pd']:.6g} {extra}".rstrip())
+        else:
+            lines.append(item)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        text = merge(arguments.extracted.read_text())
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    arguments.merged.parent.mkdir(parents=True, exist_ok=True)
+    arguments.merged.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

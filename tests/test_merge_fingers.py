@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+import merge_fingers  # noqa: E402
+
+HEADER = ".subckt cell a b c vdd vss\n"
+FINGER_A = "X0 a b c vss sg13_lv_nmos ad=2p pd=6u as=1p ps=4u w=2u l=0.5u pre_layout=0\n"
+FINGER_B = "X1 c b a vss sg13_lv_nmos ad=3p pd=8u as=4p ps=10u w=2u l=0.5u pre_layout=0\n"
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def parameters(words):
+    return dict(word.split("=") for word in words[6:])
+
+
+def test_two_fingers_become_one_instance_with_mean_areas():
+    merged = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + "Cw0 a vss 1e-15\n.ends cell\n")
+    [words] = instances(merged)
+    assert words[1:6] == ["a", "b", "c", "vss", "sg13_lv_nmos"]
+    values = parameters(words)
+    assert values["m"] == "2" and values["w"] == "2u" and values["l"] == "0.5u"
+    # the second finger has drain and source the other way round
+    assert float(values["ad"]) == pytest.approx((2e-12 + 4e-12) / 2)
+    assert float(values["as"]) == pytest.approx((1e-12 + 3e-12) / 2)
+    assert float(values["pd"]) == pytest.approx((6e-6 + 10e-6) / 2)
+    assert float(values["ps"]) == pytest.approx((4e-6 + 8e-6) / 2)
+    assert values["pre_layout"] == "0"
+    assert "Cw0 a vss 1e-15" in merged and ".ends cell" in merged
+
+
+def test_different_gate_width_or_length_stay_apart():
+    other_gate = FINGER_B.replace(" c b a ", " c vdd a ")
+    other_width = FINGER_B.replace("w=2u", "w=4u")
+    other_length = FINGER_B.replace("l=0.5u", "l=1u")
+    for other in (other_gate, other_width, other_length):
+        merged = merge_fingers.merge(HEADER + FINGER_A + other + ".ends cell\n")
+        assert [parameters(words)["m"] for words in instances(merged)] == ["1", "1"]
+
+
+def test_the_order_of_the_fingers_does_not_matter():
+    forward = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + ".ends cell\n")
+    backward = merge_fingers.merge(HEADER + FINGER_B + FINGER_A + ".ends cell\n")
+    assert parameters(instances(forward)[0]) == parameters(instances(backward)[0])
+
+
+@pytest.mark.parametrize("line", [
+    "X2 a b c vss sg13_lv_nmos w=2u l=oops\n",
+    "X2 a b c vss sg13_lv_nmos w=2u\n",
+    "X2 a b c vss sg13_lv_nmos w=2u l=0.5u ng=2\n",
+    "X2 a b other_cell\n",
+    "R0 a b 100\n",
+    "Cw1 a vss\n",
+    "+ w=2u\n",
+])
+def test_garbled_lines_fail(line):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(HEADER + FINGER_A + line + ".ends cell\n")
+
+
+def test_a_netlist_without_transistors_fails():
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(HEADER + ".ends cell\n")
+
+
+def test_a_missing_file_fails(tmp_path):
+    assert merge_fingers.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
