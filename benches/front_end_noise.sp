@@ -3,10 +3,10 @@ Front-end noise of the transconductor and bias, referred to the microphone sourc
 .include parts.sp
 
 * FIXED CODES
-* Gain code 8 is the degeneration that gives 88 MHz/V at the source at typical, and
-* frequency code 8 is the middle of the mirror's range, so the figures are those of a
-* typical part.
-.param gain_code=8 freq_code=8
+* Gain code 7 is the degeneration that the trim picks for 88 MHz/V at the source at
+* typical, and frequency code 8 is the middle of the mirror's range, so the figures
+* are those of a typical part.
+.param gain_code=7 freq_code=8
 .param ring_rest=0.45 $ ring supply at rest at typical, the architecture's budget
 
 * SUPPLY

@@ -30,11 +30,15 @@ LEVEL_WINDOWS = ((1.25e-6, 1.45e-6), (1.5e-6, 1.7e-6))
 GAIN_STOP = 1.7e-6
 
 # DEGENERATION LADDER
-# Resistance against gain code relative to code 8, and the input device's 1/gm
-# (587 Ohm at typical) as a share of R(8), both from the transconductor's design.
-DEGENERATION = np.array([1.548, 1.448, 1.361, 1.283, 1.214, 1.152, 1.096, 1.045,
+# Resistance against gain code relative to code 8, and the input device's 1/gm as
+# a share of R(8), from operating points of the transconductor at typical, 1.2 V
+# and 27 C with the ring supply held at 0.45 V. R is the ladder's drop over the
+# ring current, and 1/gm is the small-signal source impedance (gate to ring
+# current) less R, at frequency code 8. At gain code 8 these are 1523 Ohm and
+# 569 Ohm.
+DEGENERATION = np.array([1.549, 1.448, 1.361, 1.283, 1.215, 1.152, 1.096, 1.045,
                          1.0, 0.957, 0.918, 0.882, 0.849, 0.818, 0.790, 0.763])
-SOURCE_SHARE = 0.417
+SOURCE_SHARE = 0.374
 
 
 @dataclass(frozen=True)

@@ -13,15 +13,17 @@ xinv_settle_p settle_b settle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p
 xinv_settle_n settle_b settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic inverter
 
 * REPLICA HALF, RESISTORS 10.91 TIMES THE TRANSCONDUCTOR'S
-xbase vdd source vdd rppd w=0.5u l=46.07u $ base resistor times 10.91
+* The lengths allow for the contact resistance at each end, which does not
+* scale with length, so the ratio holds for the narrow replica resistors too.
+xbase vdd source vdd rppd w=0.5u l=50.39u $ base resistor times 10.91
 xswitch3 top3 trim_b3 vdd vdd sg13_lv_pmos w=1.83u l=0.13u ng=1 as=0.622p ad=0.622p ps=4.34u pd=4.34u $ branch switch width over 10.91
-xbranch3 top3 source vdd rppd w=0.5u l=82.21u $ branch resistor times 10.91
+xbranch3 top3 source vdd rppd w=0.5u l=89.93u $ branch resistor times 10.91
 xswitch2 top2 trim_b2 vdd vdd sg13_lv_pmos w=0.92u l=0.13u ng=1 as=0.313p ad=0.313p ps=2.52u pd=2.52u $ branch switch width over 10.91
-xbranch2 top2 source vdd rppd w=0.5u l=164.69u $ branch resistor times 10.91
+xbranch2 top2 source vdd rppd w=0.5u l=179.62u $ branch resistor times 10.91
 xswitch1 top1 trim_b1 vdd vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 as=0.156p ad=0.156p ps=1.6u pd=1.6u $ branch switch width over 10.91
-xbranch1 top1 source vdd rppd w=0.5u l=329.44u $ branch resistor times 10.91
+xbranch1 top1 source vdd rppd w=0.5u l=359.29u $ branch resistor times 10.91
 xswitch0 top0 trim_b0 vdd vdd sg13_lv_pmos w=0.23u l=0.13u ng=1 as=0.078p ad=0.078p ps=1.14u pd=1.14u $ branch switch width over 10.91
-xbranch0 top0 source vdd rppd w=0.5u l=659.16u $ branch resistor times 10.91
+xbranch0 top0 source vdd rppd w=0.5u l=714.72u $ branch resistor times 10.91
 xreplica vcm vcm source source sg13_lv_pmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one finger of the input pair
 xcopy copy vcm source source sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ counted in the 10.91 ratio
 xcopy_cascode nbias vcm copy copy sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, holds the copy drain to vcm

@@ -14,28 +14,28 @@ xinv_en_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 
 * P HALF
 xin_p ring_p inp source_p source_p sg13_lv_pmos w=60u l=0.2u ng=12 as=20.4p ad=20.4p ps=128.16u pd=128.16u $ least A-weighted noise, flicker against leakage
-xbase_p vdd source_p vdd rppd w=2u l=16.57u $ code 0 sets 0.75 of nominal gain
+xbase_p vdd source_p vdd rppd w=2u l=17.98u $ typical trims to code 7
 xswitch3_p top3_p trim_b3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ about 3 % of its branch
-xbranch3_p top3_p source_p vdd rppd w=2u l=29.70u $ eight steps
+xbranch3_p top3_p source_p vdd rppd w=2u l=32.22u $ eight steps
 xswitch2_p top2_p trim_b2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ about 3 % of its branch
-xbranch2_p top2_p source_p vdd rppd w=1u l=29.79u $ four steps
+xbranch2_p top2_p source_p vdd rppd w=1u l=32.32u $ four steps
 xswitch1_p top1_p trim_b1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ about 3 % of its branch
-xbranch1_p top1_p source_p vdd rppd w=1u l=59.82u $ two steps
+xbranch1_p top1_p source_p vdd rppd w=1u l=64.87u $ two steps
 xswitch0_p top0_p trim_b0 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 3 % of its branch
-xbranch0_p top0_p source_p vdd rppd w=0.5u l=60.18u $ one step
+xbranch0_p top0_p source_p vdd rppd w=0.5u l=65.26u $ one step
 xstop_p ring_p en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ grounds the ring while disabled
 
 * N HALF
 xin_n ring_n inn source_n source_n sg13_lv_pmos w=60u l=0.2u ng=12 as=20.4p ad=20.4p ps=128.16u pd=128.16u $ least A-weighted noise, flicker against leakage
-xbase_n vdd source_n vdd rppd w=2u l=16.57u $ code 0 sets 0.75 of nominal gain
+xbase_n vdd source_n vdd rppd w=2u l=17.98u $ typical trims to code 7
 xswitch3_n top3_n trim_b3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ about 3 % of its branch
-xbranch3_n top3_n source_n vdd rppd w=2u l=29.70u $ eight steps
+xbranch3_n top3_n source_n vdd rppd w=2u l=32.22u $ eight steps
 xswitch2_n top2_n trim_b2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ about 3 % of its branch
-xbranch2_n top2_n source_n vdd rppd w=1u l=29.79u $ four steps
+xbranch2_n top2_n source_n vdd rppd w=1u l=32.32u $ four steps
 xswitch1_n top1_n trim_b1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ about 3 % of its branch
-xbranch1_n top1_n source_n vdd rppd w=1u l=59.82u $ two steps
+xbranch1_n top1_n source_n vdd rppd w=1u l=64.87u $ two steps
 xswitch0_n top0_n trim_b0 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 3 % of its branch
-xbranch0_n top0_n source_n vdd rppd w=0.5u l=60.18u $ one step
+xbranch0_n top0_n source_n vdd rppd w=0.5u l=65.26u $ one step
 xstop_n ring_n en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ grounds the ring while disabled
 
 * ESTIMATED WIRE LOADS

@@ -49,3 +49,26 @@ def test_design_ladder_lowers_the_code_for_too_much_gain():
     # the transconductor's ladder falls with code, so a high gain needs a lower code
     assert trim.gain_code(8, 110e6) < 8 < trim.gain_code(8, 70e6)
     assert trim.gain_code(8, 88e6) == 8
+
+
+def test_design_ladder_known_answer():
+    # a gain that code 5 would bring to 88 MHz/V, measured at code 8
+    total = trim.DEGENERATION + trim.SOURCE_SHARE
+    assert trim.gain_code(8, 88e6 * total[5] / total[8]) == 5
+    assert trim.gain_code(8, 88e6 * total[12] / total[8]) == 12
+
+
+def test_design_ladder_falls_with_code():
+    assert trim.DEGENERATION[8] == 1.0
+    assert np.all(np.diff(trim.DEGENERATION) < 0)
+    assert len(trim.DEGENERATION) == trim.CODES
+
+
+def test_corner_figures_pick_codes_clear_of_the_ends():
+    # trim probes and code-8 gains at typical, slow and fast, with the extracted ring
+    assert trim.frequency_code(4, 27.35e6, 12, 33.33e6) == 8
+    assert trim.frequency_code(4, 24.21e6, 12, 29.75e6) == 12
+    assert trim.frequency_code(4, 31.17e6, 12, 37.72e6) == 3
+    assert trim.gain_code(8, 90.43e6) == 7
+    assert trim.gain_code(8, 78.10e6) == 12
+    assert trim.gain_code(8, 106.93e6) == 3
