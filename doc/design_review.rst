@@ -196,8 +196,14 @@ logic.
      - The frequency trim was centred low: 30 MHz needed code 10 and code 15
        reached only 8% above the target.
      - serious
-     - Not yet taken. Centring both trims goes with the corner work.
-     - pending (``trim_range``)
+     - The mirror has a 15-unit input and a 24-unit base, and every ladder
+       resistor is 8.4 % longer, both centred on the extracted ring. The
+       frequency trim interpolates to code 7.47 at typical, 2.58 at fast and
+       12.22 at slow, and the gain trim picks codes 7, 3 and 12, so each end
+       keeps more than two codes.
+     - ``rest_frequency`` at every corner prints the probes, the
+       interpolated codes and the chosen codes; ``tests/test_trim.py`` holds
+       the three corners' figures to codes 8/7, 12/12 and 3/3
    * - L7
      - Icarus computed ``$countones`` wrongly in about one run in ten of one
        compiled binary, so words came out as multiples of 22.

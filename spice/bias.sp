@@ -12,26 +12,26 @@ xinv3_n trim_b3 gain_trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad
 xinv_settle_p settle_b settle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic inverter
 xinv_settle_n settle_b settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic inverter
 
-* REPLICA HALF, RESISTORS 10.91 TIMES THE TRANSCONDUCTOR'S
+* REPLICA HALF, RESISTORS 5.455 TIMES THE TRANSCONDUCTOR'S
 * The lengths allow for the contact resistance at each end, which does not
 * scale with length, so the ratio holds for the narrow replica resistors too.
-xbase vdd source vdd rppd w=0.5u l=50.39u $ base resistor times 10.91
-xswitch3 top3 trim_b3 vdd vdd sg13_lv_pmos w=1.83u l=0.13u ng=1 as=0.622p ad=0.622p ps=4.34u pd=4.34u $ branch switch width over 10.91
-xbranch3 top3 source vdd rppd w=0.5u l=89.93u $ branch resistor times 10.91
-xswitch2 top2 trim_b2 vdd vdd sg13_lv_pmos w=0.92u l=0.13u ng=1 as=0.313p ad=0.313p ps=2.52u pd=2.52u $ branch switch width over 10.91
-xbranch2 top2 source vdd rppd w=0.5u l=179.62u $ branch resistor times 10.91
-xswitch1 top1 trim_b1 vdd vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 as=0.156p ad=0.156p ps=1.6u pd=1.6u $ branch switch width over 10.91
-xbranch1 top1 source vdd rppd w=0.5u l=359.29u $ branch resistor times 10.91
-xswitch0 top0 trim_b0 vdd vdd sg13_lv_pmos w=0.23u l=0.13u ng=1 as=0.078p ad=0.078p ps=1.14u pd=1.14u $ branch switch width over 10.91
-xbranch0 top0 source vdd rppd w=0.5u l=714.72u $ branch resistor times 10.91
-xreplica vcm vcm source source sg13_lv_pmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one finger of the input pair
-xcopy copy vcm source source sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ counted in the 10.91 ratio
-xcopy_cascode nbias vcm copy copy sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, holds the copy drain to vcm
+xbase vdd source vdd rppd w=0.5u l=25.06u $ base resistor times 5.455
+xswitch3 top3 trim_b3 vdd vdd sg13_lv_pmos w=3.67u l=0.13u ng=1 as=1.248p ad=1.248p ps=8.02u pd=8.02u $ branch switch width over 5.455
+xbranch3 top3 source vdd rppd w=0.5u l=44.83u $ branch resistor times 5.455
+xswitch2 top2 trim_b2 vdd vdd sg13_lv_pmos w=1.83u l=0.13u ng=1 as=0.622p ad=0.622p ps=4.34u pd=4.34u $ branch switch width over 5.455
+xbranch2 top2 source vdd rppd w=0.5u l=89.67u $ branch resistor times 5.455
+xswitch1 top1 trim_b1 vdd vdd sg13_lv_pmos w=0.92u l=0.13u ng=1 as=0.313p ad=0.313p ps=2.52u pd=2.52u $ branch switch width over 5.455
+xbranch1 top1 source vdd rppd w=0.5u l=179.51u $ branch resistor times 5.455
+xswitch0 top0 trim_b0 vdd vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 as=0.156p ad=0.156p ps=1.6u pd=1.6u $ branch switch width over 5.455
+xbranch0 top0 source vdd rppd w=0.5u l=357.22u $ branch resistor times 5.455
+xreplica vcm vcm source source sg13_lv_pmos w=10u l=0.2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ two fingers of the input pair
+xcopy copy vcm source source sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ counted in the 5.455 ratio
+xcopy_cascode nbias vcm copy copy sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ wide, holds the copy drain to vcm
 xconnect irep en vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens the mirror path while disabled
 xpullup vcm en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input pair off while disabled
 
 * TRACKER CURRENTS, UNITS OF 0.5/4 UM
-xsink_diode nbias nbias vss vss sg13_lv_nmos w=20u l=4u ng=40 as=6.8p ad=6.8p ps=67.2u pd=67.2u $ 40 units take the copy current
+xsink_diode nbias nbias vss vss sg13_lv_nmos w=40u l=4u ng=80 as=13.6p ad=13.6p ps=134.4u pd=134.4u $ 80 units take the copy current
 xsink_p gate_p nbias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit
 xsink_n gate_n nbias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit
 xsink_up pbias nbias vss vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=10.08u pd=10.08u $ six units

@@ -13,20 +13,22 @@ xshift iref gate vss rppd w=0.5u l=97.0u $ 50 kOhm, 0.25 V at 5 uA
 xinput_cascode gate iref drain vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ same density as the output cascode
 xdiode drain gate vss vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u $ 15 units of 0.5/4 um
 
-* OUTPUT, 24 UNITS PLUS BINARY TRIM
-xbase base gate vss vss sg13_lv_nmos w=12u l=4u ng=24 as=4.08p ad=4.08p ps=40.32u pd=40.32u $ 24 units, typical trims to code 8, 4.2 % current step at code 0
-xbit0 drain0 gate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit
-xbit1 drain1 gate vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ two units
-xbit2 drain2 gate vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ four units
-xbit3 drain3 gate vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ eight units
+* OUTPUT, TWICE 24 UNITS PLUS BINARY TRIM
+* Every output unit is doubled, so the bias gets twice the current and vcm comes
+* down from vdd within the first microsecond after en.
+xbase base gate vss vss sg13_lv_nmos w=24u l=4u ng=48 as=8.16p ad=8.16p ps=80.64u pd=80.64u $ 48 units, typical trims to code 7, 4.2 % current step at code 0
+xbit0 drain0 gate vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ two units
+xbit1 drain1 gate vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ four units
+xbit2 drain2 gate vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ eight units
+xbit3 drain3 gate vss vss sg13_lv_nmos w=8u l=4u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ sixteen units
 
 * Every branch sees one series switch, so their drain voltages match.
-xswitch_base sum en base vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ few mV drop at 8 uA
-xswitch0 sum freq_trim0 drain0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ scaled with its branch
-xswitch1 sum freq_trim1 drain1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ scaled with its branch
-xswitch2 sum freq_trim2 drain2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its branch
-xswitch3 sum freq_trim3 drain3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its branch
-xoutput_cascode irep iref sum vss sg13_lv_nmos w=8.4u l=0.5u ng=8 as=2.856p ad=2.856p ps=22.24u pd=22.24u $ 31.5 units over 15 of the input cascode, typical code 7.5
+xswitch_base sum en base vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ few mV drop at 16 uA
+xswitch0 sum freq_trim0 drain0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its branch
+xswitch1 sum freq_trim1 drain1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its branch
+xswitch2 sum freq_trim2 drain2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its branch
+xswitch3 sum freq_trim3 drain3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ scaled with its branch
+xoutput_cascode irep iref sum vss sg13_lv_nmos w=16.8u l=0.5u ng=16 as=5.712p ad=5.712p ps=44.48u pd=44.48u $ 63 units over 15 of the input cascode, typical code 7.5
 
 * ESTIMATED WIRE LOADS
 cw_gate gate vss 10f $ estimated wire load
