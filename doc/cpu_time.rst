@@ -33,6 +33,14 @@ Ring and shifter
    * - ``ring_edges`` with the 8-device shifters, typical / slow / fast
      - the same
      - 24.9 s / 49.4 s / 52.7 s
+   * - Ring alone, 0.4 us at 120 uA: schematic / extracted finger by finger
+       (475 devices) / extracted with fingers merged by ``m`` (123 devices)
+     - trapezoidal, ``reltol=1e-3``, 0.5 ns step limit
+     - 7.1 s / 29.2 s / 8.6 s
+   * - ``ring_edges`` on the extracted ring at typical, finger by finger /
+       merged
+     - the benches' settings
+     - 74 s / 28 s
 
 Channel
 -------

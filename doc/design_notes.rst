@@ -85,8 +85,52 @@ ring load. Those decks were working decks and are not kept in the project.
 - An in-deck A-weighting read 12% low through a wrong normalisation. The
   figure now comes from the project's own A-weighting, which has unit tests.
 - From 1.08 to 1.32 V the ring current moves by -3.2% and +2.5%, against a
-  frequency budget of 1% for supply. The DC error falls with vdd and the input
-  pair's channel-length modulation adds to it. This budget is still open.
+  frequency budget of 1% for supply. Operating points at typical and 27 C
+  with the ring held at 0.45 V split it as follows (at 1.08 and 1.32 V):
+  the input DC error -1.23% and +0.83%, the input pair's channel-length
+  modulation -1.17% and +1.0%, the benches' reference source -0.55% and
+  +0.40%, the mirror's output impedance -0.24% and +0.20%, and the tracking
+  loop -0.02% and +0.01%. The DC error moves with the gate-to-drain
+  tunnelling current (24.7, 21.7 and 19.7 pA at 1.08, 1.2 and 1.32 V) and
+  with the pseudo-resistor (0.60 to 0.49 GOhm). Cascodes of 1 um in the
+  mirror, 8 um tracker sinks and input lengths of 0.3 and 0.4 um were tried
+  and each moved the total by under 0.1%. The budget needs a replica drain
+  held at the ring voltage, or a new choice of input length against leakage
+  and noise, and is still open. The rest-frequency row holds at every
+  corner.
+- The frequency trim was centred low (design review L6). The mirror first got
+  a 16-unit input and a 25-unit base on the schematic ring, but the drawn
+  ring runs 3.5 % slower, which moved the slow corner to code 13.9. The
+  mirror now has a 15-unit input and a 24-unit base, centred on the
+  extracted ring, and every degeneration resistor is 8.4 % longer, so the
+  gain code at typical moved from 5 to 7.
+- The replica's narrow resistors were scaled by length alone, but the contact
+  resistance at each end does not scale with length, so the 2 um and 1 um
+  branches gave ratios of 10.81 to 10.85 against 10.91. The replica lengths
+  now allow for it (R = 260 l / (w + 0.012 um) + 70 Ohm um / w, checked in
+  simulation for every branch).
+- With every node starting at 0 V, vcm and the inputs took 1.07 to 1.36 us
+  after ``en`` to come within 2 mV of their operating point
+  (``bias_startup``, codes 0/0), because they slew down from vdd through
+  4.9 pF on the mirror's output current and then settle with about 165 ns.
+  The quantizer can release ``settle`` 1.0 us after ``en``, and the inputs
+  would then keep a 16 mV error for milliseconds. The mirror's output units
+  and the bias's replica, copy, trim switches and sink diode are now doubled
+  and the replica resistors halved, so the bias runs on twice the current
+  (about 12 uW more) and settles in 0.73, 0.85 and 0.65 us at typical,
+  slow and fast.
+
+- The loops of the tracking bias, the pseudo-resistor gates and the mirror's
+  input branch all close inside their cells, so ``loop_gain`` is a command
+  bench that moves one terminal of each cut device to a new net in a copy of
+  the signoff netlist (Tian's method), and stops if a cut device or net is
+  not found. With the whole channel and real rings the bench's operating
+  point did not converge at slow, so each ring is replaced by an rppd that
+  holds 0.45 V at 120 uA. At typical both gave the same figures within
+  0.01 dB and 0.01 degree.
+- The pseudo-resistor's gate loop is positive feedback that never reaches
+  0 dB, so it has no phase margin. Its row asks that its peak stay 6 dB
+  under 0 dB (7.0 to 7.5 dB at the three corners).
 
 Ring and level shifters
 -----------------------
@@ -118,8 +162,101 @@ schematic.
   0.3 nA at slow and 1.3 uA at fast (operating point and a 2 us transient of
   the ring alone), and ring_edges stays at 0.091, 0.118 and 0.114 step at
   typical, slow and fast (``signoff sim`` on the schematic).
-- The ring supply at 45 MHz at slow is 0.522 V against the 0.52 V headroom
-  budget, as it was with the old shifter. It is set by the ring stages.
+- The ring supply at 45 MHz at slow is 0.525 V on the extracted ring against
+  the 0.52 V headroom budget, as it was with the old shifter. It is set by
+  the ring stages.
+- Magic extracts every finger of the drawn ring as a device, which made the
+  ring cost 2.5 times its schematic. Merging the fingers into one device with
+  ``ng`` fingers ran the ring at 35.4 MHz instead of 28.9 MHz at 120 uA,
+  because the kit's model charges a device's outer fringe capacitance once
+  whatever its ``ng``. The fingers are now merged into one instance with
+  ``m`` (``layout/merge_fingers.py``), which gives the same ``ring_edges``
+  figures to five digits as Magic's own netlist at 38 % of its CPU time
+  (``doc/layout.rst``).
+
+Crossed corners
+---------------
+
+Each block's shortest benches were run once, outside CI, at four corners
+that the specification's ranges allow beside the locked ones
+(``make crossed``, ``tests/cases/crossed_corners.toml``, on the extracted
+ring with the other blocks as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold_high
+     - ss
+     - 1.32 V
+     - -20 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - slow_mos_fast_passives
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs
+   * - fast_mos_slow_passives
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row)
+     - slow_cold_high
+     - fast_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - ``ring_edges`` (step)
+     - 0.173
+     - 0.130
+     - 0.136
+     - 0.207
+   * - ``rest_frequency`` at -20 / 85 C (MHz), codes
+     - 28.57 / 32.96, 12/12
+     - 27.23 / 33.15, 3/3
+     - 27.62 / 32.15, 12/7
+     - 27.85 / 33.77, 3/6
+   * - ``startup`` (us)
+     - 0.67
+     - 0.55
+     - 0.71
+     - 0.62
+   * - ``bias_startup`` (us)
+     - 0.81
+     - 0.67
+     - 0.83
+     - 0.74
+   * - ``loop_gain``, tracking / mirror margin (degrees), gate loop (dB)
+     - 103 / 100, 7.4
+     - 99 / 103, 7.1
+     - 101 / 102, 7.5
+     - 101 / 103, 7.0
+   * - ``front_end_noise`` at -20 / 85 C (uVrms)
+     - 41.3 / 52.2
+     - 61.7 / 77.1
+     - 38.4 / 49.8
+     - 64.2 / 78.8
+
+Every row held at every crossing except the front-end noise, which is out of
+reach at every corner. No block stopped working. The closest figures are
+the rest frequency at fast MOS with slow passives and 85 C (0.73 MHz under
+its limit) and the edge spacing at the same corner (0.207 step against
+0.25). Before the bias current was doubled and the trims re-centred, the
+same runs on the schematic ring gave 26.47 MHz at fast_hot_low and -20 C,
+1 MHz over the lower limit.
 
 Quantizer and flow
 ------------------

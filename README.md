@@ -66,6 +66,8 @@ packages are installed by the Makefile into `build/venv`.
 | `make` | builds the quantizer for co-simulation, routes it with the stock OpenROAD flow, and runs the whole channel at the typical corner |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make bench BENCH=linearity CORNER=slow` | runs one bench of `signoff/osscar.toml` at one corner |
+| `make layout` | draws the ring (`build/layout/ring.gds`), extracts it with Magic and merges its fingers into the netlist that the benches simulate |
+| `make crossed` | runs each block's shortest benches at four crossed corners (`tests/cases/crossed_corners.toml`), outside CI |
 
 `signoff` is a required tool. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
@@ -81,11 +83,20 @@ co-simulated quantizer). The flow bench builds the routed logic itself when
 `build/flow` holds no build of the present RTL, so the flow runs beside the
 simulations. `doc/cpu_time.rst` lists the CPU time of each bench.
 
+The ring is drawn (`doc/layout.rst`), and both configurations simulate its
+extracted netlist. `signoff/ring.toml` holds the ring's own sign-off: DRC,
+LVS, extraction and the rest frequency on the extracted ring. The
+transconductor, mirror and bias are still simulated from their schematics.
+`loop_gain` is a command bench because every loop closes inside its cell: it
+cuts each loop in a copy of the signoff netlist and measures it by Tian's
+method.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: transconductor, mirror, bias, ring with its level shifters, and the channel parent |
+| `layout/` | the ring's drawing script, its extraction configuration and the finger merge |
 | `rtl/` | the quantizer |
 | `osscar/` | the production trim, the measurements, the testbench netlists and the quantizer's bit-exact model |
 | `benches/` | the benches that signoff runs: decks, their posts, the trimmed command benches and the shared bench parts |
