@@ -72,10 +72,12 @@ measurable.
 Benches in CI
 -------------
 
-The times below are the wall time of each run in one CI run of
-``signoff run signoff/osscar.toml`` on a clean clone, with every core busy
-(one ngspice thread a run, so each is close to that run's CPU time). The
-command benches include the three half-channel runs of the trim search.
+The times below are the wall time of each run in one CI run of ``make test``
+on a clean clone of commit 8d0992a, with ``signoff/osscar.toml`` and
+``signoff/ring.toml`` running side by side, so up to 13 runs shared the
+8 cores and each run took longer than its own CPU time. The ring is the
+extracted one with its fingers merged. The command benches include the
+three half-channel runs of the trim search.
 
 .. list-table::
    :header-rows: 1
@@ -86,35 +88,44 @@ command benches include the three half-channel runs of the trim search.
    * - ``channel`` (trim, then the whole channel with the co-simulated
        quantizer, 3.86 us)
      - 3 corners
-     - 18 to 23
+     - 24 to 28
    * - ``test_count`` (P ring with the co-simulated quantizer, 7.9 us)
      - 3 corners
-     - 16 to 23
+     - 13 to 18
    * - ``rest_frequency`` (trim, then the whole channel, 1.74 us)
      - 3 corners at -20 and 85 C
-     - 6.6 to 7.8
+     - 7.7 to 12.7
    * - ``linearity`` (whole channel, 3.28 us)
      - 3 corners and 5 mismatch samples
-     - 5.7 to 7.4
+     - 5.7 to 7.3
    * - ``startup`` (whole channel, 2.32 us)
      - 3 corners
-     - 3.0 to 3.7
+     - 2.6 to 3.2
    * - ``power`` (whole channel, 1.5 us, then the routed logic's report)
      - typical
-     - 9.1, most of it waiting for the flow
+     - 10.3, most of it waiting for the flow
    * - ``flow`` (routed logic built on 4 cores, then checked)
      - once
-     - 9.8
+     - 11.0
    * - ``ring_edges`` (ring alone, 0.64 us, once more at slow and fast after
        rescaling the currents)
      - 3 corners
-     - 0.4 to 0.8
+     - 0.5 to 1.0
+   * - ``bias_startup`` (front end with ring stand-ins, 25 us)
+     - 3 corners
+     - 0.2 to 0.3
+   * - ``loop_gain`` (two ac runs for each loop)
+     - 3 corners
+     - 0.1
    * - ``front_end_noise`` (.op and .noise)
      - 3 corners at -20 and 85 C
      - under 0.1
 
-The spec check took 44 minutes of wall time, and the planted faults, which
-rerun ``rest_frequency`` at every corner and ``logic_bench``, took 10 more.
-The whole ``.ci/run`` took 57 minutes (288 CPU-minutes), against the
-30-minute aim. The longest single runs (``channel`` and ``test_count``) set
-the critical path.
+The spec check of ``signoff/osscar.toml`` took 43 minutes of wall time, and
+the planted faults, which rerun ``rest_frequency`` at every corner and
+``logic_bench``, took 11 more. ``signoff/ring.toml`` (DRC, LVS, extraction,
+``rest_frequency`` and ``ring_edges`` on the extracted ring, and its layout
+fault) finished within the first 23 minutes beside it. The whole
+``.ci/run`` took 57 minutes (308 CPU-minutes), against the 30-minute aim.
+The longest single runs (``channel`` and ``test_count``) set the critical
+path.

@@ -27,26 +27,36 @@ the rest frequency and gain of each part.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/osscar.toml` as `make test`
-runs it in CI, on the schematic (transistor rows, with estimated wire loads),
-the RTL or the routed logic. Where a row holds at several corners or
-temperatures, the range over all of them is given. `signoff/pending` lists
-every row that is not met, with its reason.
+Every figure below comes from one CI run of `make test` on a clean clone of
+commit 8d0992a, which runs `signoff run` on `signoff/osscar.toml` and
+`signoff/ring.toml`. The transistor rows simulate the extracted ring (drawn,
+C-only extraction) with the transconductor, mirror and bias as schematics.
+The logic rows come from the RTL or the routed logic. Where a row holds at
+several corners, temperatures or samples, the range over all of them is
+given. `signoff/pending` lists every row that is not met, with its reason.
 
 | Row | Limit | Result | From |
 |---|---|---|---|
-| Signed code span, typical (channel_typical) | 396 to 484 codes | 442 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 6/5, schematic |
-| Signed code span, every corner (channel) | 330 to 550 codes | 433 (slow), 442 (typical), 451 (fast), met | `channel`, schematic |
-| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.2 to 80.6 uVrms, out of reach | `front_end_noise`, .noise at codes 8/8, -20 and 85 C at each corner, schematic |
+| Signed code span, typical (channel_typical) | 396 to 484 codes | 438 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 7/7 |
+| Signed code span, every corner (channel) | 330 to 550 codes | 432 to 458 codes, met | `channel` |
+| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.5 to 79.5 uVrms, out of reach | `front_end_noise`, .noise at codes 8/7, -20 and 85 C at each corner |
 | Total noise, A-weighted | at most 7 uVrms | not built | Python model |
-| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.1 to 33.1 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner, schematic |
-| Linearity over +-340 mV | at most 1% of span | 0.24 to 0.36%, met | `linearity`, both rings through the package, gain code 15, schematic |
-| Linearity over five mismatch samples | at most 1% of span | 0.32 to 0.37%, met | `linearity` at typical, fixed seeds, schematic |
-| Start-up from enable | at most 2 us | 0.83 to 1.04 us, met | `startup`, codes 0/0, schematic |
-| Test-mode count against transient | at most 0.1% | 0.0025 to 0.0091%, met | `test_count`, P ring with the co-simulated quantizer, schematic |
-| Power at typical and 1.2 V | at most 700 uW | 622 uW (analog 413, logic 209), met | `power` at frequency code 15, schematic, and the routed logic's power report |
+| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner |
+| Rest frequency on the extracted ring (`signoff/ring.toml`) | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met, held open until the other blocks are drawn | the same bench in `signoff/ring.toml` |
+| Linearity over +-340 mV | at most 1% of span | 0.23 to 0.30%, met | `linearity`, both rings through the package, gain code 15 |
+| Linearity over five mismatch samples | at most 1% of span | 0.20 to 0.23%, met | `linearity` at typical, fixed seeds |
+| Start-up from enable | at most 2 us | 0.54 to 0.72 us, met | `startup`, codes 0/0 |
+| Test-mode count against transient | at most 0.1% | 0.0001 to 0.012%, met | `test_count`, P ring with the co-simulated quantizer |
+| Power at typical and 1.2 V | at most 700 uW | 686 uW (analog 477, logic 209), met | `power` at frequency code 15, and the routed logic's power report |
 | Model gain against transistors | at most 3% | not built | Python model |
-| Ring edges from uniform (project row) | at most 0.25 step | 0.090 to 0.117 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz, schematic |
+| Ring edges from uniform (project row) | at most 0.25 step | 0.126 to 0.207 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz |
+| Offset over five mismatch samples (project row) | -0.6 to 0.6 MHz | -0.245 to 0.174 MHz, met | `linearity` at 0 V, typical, fixed seeds |
+| Tracking loop phase margin (project row) | at least 60 degrees | 98.7 to 105.6 degrees, met | `loop_gain`, Tian's method, codes 8/8 |
+| Mirror loop phase margin (project row) | at least 60 degrees | 100.8 to 103.4 degrees, met | `loop_gain` |
+| Pseudo-resistor gate loop under 0 dB (project row) | at least 6 dB | 7.0 to 7.5 dB, met | `loop_gain` |
+| Bias start-up from en, all nodes from 0 V (project row) | at most 1 us | 0.65 to 0.85 us, met | `bias_startup`, codes 0/0 |
+| Pseudo-resistor gate start-up (project row) | at most 20 us | 4.2 to 14.0 us, met | `bias_startup` |
+| Ring DRC, LVS and extraction | clean, match | no violation, 123 devices and 15 ports match, 859 fF of wiring in 6649 um2 | `signoff/ring.toml` |
 | Logic bench failures | 0 words | 0 | `logic_bench`, RTL in Icarus |
 | Unknown outputs after reset | 0 bits | 0 | `reset_test`, RTL in Icarus |
 | Slack at slow, 5% derate | at least 0 ns | 0.314 ns | `flow`, routed logic |
