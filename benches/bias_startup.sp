@@ -13,7 +13,7 @@ Start-up of the mirror and the bias from every node at 0 V
 .param en_start=1.5u
 .param en_edge=1n
 .param stop={en_start+en_edge+25u} $ the pseudo-resistors' middle nodes recover in about 16 us at slow
-.param band=2m $ 2 mV of vcm moves the rest frequency by 0.2 MHz, a third of the startup row's 2 %
+.param band=2m $ 2 mV of vcm moves the rest frequency by 0.2 MHz, a third of the startup bench's 2 % band
 
 * SUPPLIES
 * The DC values serve the operating point that gives the final values. The transient

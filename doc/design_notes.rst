@@ -103,7 +103,8 @@ ring load. Those decks were working decks and are not kept in the project.
   ring runs 3.5 % slower, which moved the slow corner to code 13.9. The
   mirror now has a 15-unit input and a 24-unit base, centred on the
   extracted ring, and every degeneration resistor is 8.4 % longer, so the
-  gain code at typical moved from 5 to 7.
+  gain code at typical moved from 5 to 7 (``rest_frequency`` with
+  ``signoff sim`` at each corner, extracted ring).
 - The replica's narrow resistors were scaled by length alone, but the contact
   resistance at each end does not scale with length, so the 2 um and 1 um
   branches gave ratios of 10.81 to 10.85 against 10.91. The replica lengths
@@ -111,8 +112,9 @@ ring load. Those decks were working decks and are not kept in the project.
   simulation for every branch).
 - With every node starting at 0 V, vcm and the inputs took 1.07 to 1.36 us
   after ``en`` to come within 2 mV of their operating point
-  (``bias_startup``, codes 0/0), because they slew down from vdd through
-  4.9 pF on the mirror's output current and then settle with about 165 ns.
+  (``bias_startup`` with ``signoff sim``, schematic, codes 0/0), because
+  they slew down from vdd through 4.9 pF on the mirror's output current and
+  then settle with about 165 ns.
   The quantizer can release ``settle`` 1.0 us after ``en``, and the inputs
   would then keep a 16 mV error for milliseconds. The mirror's output units
   and the bias's replica, copy, trim switches and sink diode are now doubled
