@@ -176,6 +176,65 @@ schematic.
   figures to five digits as Magic's own netlist at 38 % of its CPU time
   (``doc/layout.rst``).
 
+Model
+-----
+
+The model (``osscar/model.py``) takes every parameter from block runs that
+its bench (``benches/model.py``) makes at the corner, and compares its
+oscillator gain with a half-channel transient in the same bench. The figures
+below come from ``signoff sim`` of the model bench at each corner, both ends
+of the temperature range included, on the schematic front end and the
+extracted ring.
+
+- The input node follows (Cs + Cin) dv/dt = Cs ds/dt - i(v), where i(v) is
+  the DC current into the pseudo-resistor, the gate and the settle switches
+  from a sweep of the forced input, and Cin comes from the divider that an ac
+  run sees at 100 kHz. Cin is 50 to 53 fF, well under the architecture's
+  0.4 pF budget, because the degenerated source follows the gate.
+- The pseudo-resistor conducts about 1.8 nS at rest at typical and saturates
+  near 140 pA beyond about 40 mV, so the input corner lies near 140 Hz.
+  Under a full-scale tone the pair rectifies and both inputs move up by 5.5
+  to 29 mV of common mode, more at fast. At 1 kHz this costs little (THD
+  0.46 to 0.62 %), and at 100 Hz, where the signal meets the corner, THD is
+  2.8 to 4.3 % (stretch row ``thd_100hz``, not met).
+- The first model started each record at the level where the node's current
+  averages to zero over one period, which holds only when the node's time
+  constant is long against the period. It is about 1 ms, so the mean still
+  moved by 10 mV over the first four periods at typical. The tone is now run
+  period by period until the mean moves by under 10 uV (14 to 32 periods),
+  and only then is the record taken.
+- The ring's frequency against its current comes from the extracted ring fed
+  through a PMOS mirror over a current staircase, fitted by a cubic in
+  log-log to within 0.1 %. The first staircase started at 0.40 times the
+  rest current, and at -20 C the full-scale trough with the rectified shift
+  needed less, which the model refused to extrapolate. It now starts at
+  0.25 times.
+- Ring frequency noise follows the second review's S2. One stage's devices,
+  copied from the extracted ring, are run in .noise while each drives a node
+  held at half the ring supply. The white part (top of the sweep) gives the
+  jitter per edge over one stage delay, and S_f = 2 f0^3 sigma_T^2. The
+  flicker part, referred to the driving gate, goes through the ring's own
+  sensitivity to one device's gate voltage, measured on the extracted ring
+  with a 10 mV source in series with one stage's gates (-5.2 MHz/V for the
+  PMOS and +1.5 MHz/V for the NMOS at typical). Both rings give 2.5 to
+  3.7 uVrms at the source, of which the flicker part is 1.4 to 2.4 uVrms.
+  The 3.5 uV share of the architecture is missed at fast and 85 C.
+- The quantization noise was first read from a noise-free record at 12 mVrms.
+  Without dither the error is a pattern that depends on the rest frequency,
+  and it read 1.42 uVrms at typical and -20 C against 0.97 to 1.09 elsewhere.
+  The record now carries every noise source, and each word is compared with
+  the unquantized count over the same capture interval (latency two clk
+  edges, as in the RTL), so the error is taken apart exactly. It gives 0.90
+  to 1.05 uVrms against the 1.2 uV share.
+- The model's gain lies within 0.02 to 0.91 % of the transistors' at every
+  corner and temperature. The total noise is 39.6 to 76.0 uVrms, all but a
+  few uV of it the front end, and the A-weighted SNR at 12 mVrms is 45.4 to
+  50.5 dB against the 67 dB stretch row.
+- ngspice read ``wrdata sweep.txt i(vring_p) -i(vforce)`` as one difference
+  and wrote a single column, and the second ``noise`` in one control block
+  makes plots noise3 and noise4, not noise2. The sweep now names a vector
+  made by ``let``, and the stage deck selects noise3.
+
 Crossed corners
 ---------------
 

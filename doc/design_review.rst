@@ -51,8 +51,9 @@ First review
      - serious
      - About 120 uA a ring, a ring budget of 3.5 uV and 1.2 uV of
        quantization noise for both rings.
-     - ``power`` in CI; the ring and quantization noise budgets wait for the
-       model (pending)
+     - ``power`` in CI; the model bench prints both budgets at every corner:
+       ``quantization_noise`` (project row, 0.90 to 1.05 uV) and
+       ``ring_noise`` (stretch, 2.5 to 3.7 uV, over 3.5 uV at fast and 85 C)
    * - R5
      - x_p - x_n gives a negative word for a positive input.
      - serious
@@ -122,7 +123,9 @@ Second review
        runs at 100 Hz and 1 kHz until the input level settles.
      - the symmetric pair with a tracking gate is in the bias (a fixed-gate
        pair moved the inputs by -106 mV, this one by 28 mV of common mode);
-       the model part is pending
+       the model bench runs the swept curve and the node until its mean
+       settles: THD 0.46 to 0.62 % at 1 kHz (``thd``) and 2.8 to 4.3 % at
+       100 Hz (``thd_100hz``, stretch, not met)
    * - S2
      - Turning jitter per edge into a flat frequency-noise spectrum treats the
        ring's flicker noise as white. With a 30 kHz flicker corner the ring
@@ -131,7 +134,9 @@ Second review
      - The stage's low-frequency .noise is converted apart from the white
        part, through the ring frequency's quasi-static sensitivity to each
        device, A-weighted and added.
-     - not built; pending with the model
+     - the model bench at every corner: white and flicker parts printed
+       apart (``ring_white_uvrms``, ``ring_flicker_uvrms``), the sensitivity
+       measured on the extracted ring with a gate offset on one stage
 
 Review of the first landing
 ---------------------------

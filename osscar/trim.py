@@ -83,16 +83,16 @@ def _half_channel_deck(corner, freq_code, gain_code_value, levels, stop):
         channel.code_sources("freq_trim", freq_code),
         channel.code_sources("gain_trim", gain_code_value),
         channel.half_channel_instance("p"),
-        ".save v(phase_p0) v(ring_p)",
+        ".save v(phase_p0) v(ring_p) v(inp)",
         ".control",
         f"tran 1n {stop:.6g} 0 {channel.MAX_STEP:.6g}",
-        "wrdata phase.txt v(phase_p0) v(ring_p)",
+        "wrdata phase.txt v(phase_p0) v(ring_p) v(inp)",
         ".endc",
     ])
 
 
 def _waves(corner):
-    return spice.read_columns(corner.folder / "phase.txt", ["phase_p0", "ring_p"])
+    return spice.read_columns(corner.folder / "phase.txt", ["phase_p0", "ring_p", "inp"])
 
 
 def _ring_edges(corner):
@@ -107,18 +107,31 @@ def measure_frequency(corner, freq_code, gain_code_value=DEFAULT_GAIN_CODE):
     return measure.frequency(_ring_edges(corner), *WINDOW)
 
 
-def measure_gain(corner, freq_code, gain_code_value):
-    """Gain at the source, one half: the input steps up, then down, by GAIN_LEVEL."""
-    name = f"trim_gain{gain_code_value}"
+def measure_gain(corner, freq_code, gain_code_value, vdd=TRIM_VDD, temp=TRIM_TEMP,
+                 name=None):
+    """Gain at the source, one half: the input steps up, then down, by GAIN_LEVEL.
+
+    vdd and temp of None keep the corner's own, as the model's comparison needs.
+    """
+    name = name or f"trim_gain{gain_code_value}"
     # the half channel sees the P input only; a differential level of 2 x GAIN_LEVEL
     # puts +GAIN_LEVEL on inp
     levels = [(start, 2 * value) for start, value in LEVEL_STEPS]
     deck = _half_channel_deck(corner, freq_code, gain_code_value, levels, GAIN_STOP)
-    spice.run(corner, name, deck, vdd=TRIM_VDD, temp=TRIM_TEMP, files=["phase.txt"])
+    spice.run(corner, name, deck, vdd=vdd, temp=temp, files=["phase.txt"])
     edges = _ring_edges(corner)
     high = measure.frequency(edges, *LEVEL_WINDOWS[0])
     low = measure.frequency(edges, *LEVEL_WINDOWS[1])
     return (low - high) / (2 * GAIN_LEVEL)
+
+
+def input_level(corner, before=LEVEL_STEPS[1][0]):
+    """Mean of inp over the 50 ns before the first gain step, the input's DC level."""
+    time, columns = _waves(corner)
+    inside = (time >= before - 50e-9) & (time <= before)
+    if np.count_nonzero(inside) < 5:
+        raise measure.MeasureError("too few points before the gain step")
+    return float(columns["inp"][inside].mean())
 
 
 def ring_supply(corner):

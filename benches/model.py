@@ -1,0 +1,392 @@
+"""Behavioural model of the channel, with its parameters from block runs at the corner."""
+
+import dataclasses
+import os
+import re
+import sys
+
+import numpy as np
+
+from osscar import channel, measure, model, spice, trim
+
+# TRIM CODES
+# The codes that the production trim picks at each process (rest_frequency bench in CI:
+# 7/7 at tt, 12/12 at ss, 3/3 at ff), so the model describes a trimmed part. A search
+# here would cost three half-channel runs at every corner and temperature.
+CODES = {"tt": (7, 7), "ss": (12, 12), "ff": (3, 3)}
+
+RING_REST = 0.45  # ring supply guess for the first operating point
+INPUT_SPAN = 0.30  # volts each way of the input's DC level in the sweep
+INPUT_STEP = 2e-3
+DRAIN_VOLTS = np.round(np.arange(0.20, 0.751, 0.05), 3)
+
+# RING STAIRCASE
+# Multiples of the rest current, from the full-scale trough to past the peak, each
+# held for 40 ns plus six periods.
+CURRENT_STEPS = (0.25, 0.36, 0.48, 0.62, 0.78, 0.95, 1.12, 1.32, 1.58, 1.95)
+WARM_UP = 0.45e-6
+OFFSET_HOLD = 0.30e-6
+STEP_SETTLE = 40e-9
+STEP_PERIODS = 6
+GATE_OFFSET = 10e-3  # volts in series with one stage device's gate
+REST_GUESS_HZ = 30e6
+
+
+class NetlistError(ValueError):
+    """The ring netlist does not hold the stage devices that the bench expects."""
+
+
+# RING NETLIST
+
+def stage_devices(netlist, cell="ring"):
+    """Lines of the pull-up and pull-down of the stage that drives node1 from node0."""
+    inside = False
+    found = {}
+    for index, line in enumerate(netlist.splitlines()):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and len(words) > 5 and words[1:3] == ["node1", "node0"]:
+            if words[3:6] == ["supply", "supply", "sg13_lv_pmos"]:
+                found.setdefault("pmos", []).append(index)
+            elif words[3:6] == ["vss", "vss", "sg13_lv_nmos"]:
+                found.setdefault("nmos", []).append(index)
+    for kind in ("pmos", "nmos"):
+        if len(found.get(kind, [])) != 1:
+            raise NetlistError(f"{len(found.get(kind, []))} {kind} drive node1 from node0 in {cell}")
+    return found["pmos"][0], found["nmos"][0]
+
+
+def with_gate_offsets(netlist, offsets):
+    """The netlist with a source in series with each stage device's gate.
+
+    offsets maps "pmos" and "nmos" to a PWL value; the sources sit inside the ring
+    cell, so they reach the extracted devices as the deck cannot.
+    """
+    lines = netlist.splitlines()
+    pmos, nmos = stage_devices(netlist)
+    added = []
+    for kind, index in (("pmos", pmos), ("nmos", nmos)):
+        words = lines[index].split()
+        words[2] = f"gate_offset_{kind}"
+        lines[index] = " ".join(words)
+        added.append(f"voffset_{kind} gate_offset_{kind} node0 {offsets[kind]}")
+    ends = next(i for i in range(max(pmos, nmos), len(lines))
+                if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends")
+    lines[ends:ends] = added
+    return "\n".join(lines) + "\n"
+
+
+def stage_lines(netlist):
+    """The stage's two device lines, renamed, for the stage noise deck."""
+    lines = netlist.splitlines()
+    pmos, nmos = stage_devices(netlist)
+    return lines[pmos].split(), lines[nmos].split()
+
+
+# DECKS
+
+def trim_pins(freq_code, gain_code):
+    return "\n".join([channel.code_sources("freq_trim", freq_code),
+                      channel.code_sources("gain_trim", gain_code)])
+
+
+def front_end(freq_code, gain_code, forced):
+    """Transconductor, mirror and bias, each ring held at a source of its rest voltage.
+
+    With forced, inp is driven by vforce instead of its 2 pF source.
+    """
+    source_p = ("vforce inp 0 dc {input_rest}" if forced
+                else "vmic_p mic_p 0 dc 0 ac 1\ncmic_p mic_p inp 2p")
+    return "\n".join([
+        ".include parts.sp",
+        "vboard board_vdd 0 {vdd}\nxpackage board_vdd 0 vdd vss package",
+        "vbench vdd_bench 0 {vdd}\nxreference iref vdd_bench 0 reference",
+        trim_pins(freq_code, gain_code),
+        "ven en 0 {vdd}\nvsettle settle 0 0",
+        "xgm inp inn ring_p ring_n gain_trim0 gain_trim1 gain_trim2 gain_trim3 en vdd vss transconductor",
+        "xmirror iref freq_trim0 freq_trim1 freq_trim2 freq_trim3 en irep vdd vss mirror",
+        "xbias irep inp inn vcm gain_trim0 gain_trim1 gain_trim2 gain_trim3 settle en vdd vss bias",
+        f".param ring_rest={RING_REST} input_rest=0.5",
+        "vring_p ring_p vss {ring_rest}\nvring_n ring_n vss {ring_rest}",
+        source_p,
+        "vmic_n mic_n 0 0\ncmic_n mic_n inn 2p",
+        "cw_inp inp vss 5f\ncw_inn inn vss 5f\ncw_vcm vcm vss 10f\ncw_irep irep vss 10f",
+    ])
+
+
+def operating_point_deck(freq_code, gain_code):
+    return "\n".join([
+        front_end(freq_code, gain_code, forced=False),
+        ".control",
+        "op",
+        "let ring_ua = i(vring_p)*1e6",
+        'echo "input_rest_v = $&v(inp)"',
+        'echo "vcm_v = $&v(vcm)"',
+        'echo "rest_current_ua = $&ring_ua"',
+        "ac lin 1 100k 100k",
+        "let divider = mag(v(inp)/v(mic_p))",
+        'echo "divider = $&divider"',
+        ".endc",
+    ])
+
+
+def sweep_deck(freq_code, gain_code, input_rest):
+    low, high = input_rest - INPUT_SPAN, input_rest + INPUT_SPAN
+    return "\n".join([
+        front_end(freq_code, gain_code, forced=True),
+        ".control",
+        f"dc vforce {low:.6g} {high:.6g} {INPUT_STEP:.6g} vring_p {DRAIN_VOLTS[0]:.6g} "
+        f"{DRAIN_VOLTS[-1]:.6g} 0.05",
+        "let node_current = -i(vforce)",
+        "wrdata sweep.txt i(vring_p) node_current",
+        ".endc",
+    ])
+
+
+def ring_schedule(rest_current):
+    """(start, stop, current, pmos offset, nmos offset) of each level of the ring run."""
+    levels = []
+    start = 0.0
+    levels.append((start, WARM_UP, rest_current, 0.0, 0.0))
+    start = WARM_UP
+    for pmos, nmos in ((GATE_OFFSET, 0.0), (0.0, GATE_OFFSET)):
+        levels.append((start, start + OFFSET_HOLD, rest_current, pmos, nmos))
+        start += OFFSET_HOLD
+    for factor in CURRENT_STEPS:
+        hold = STEP_SETTLE + STEP_PERIODS / (REST_GUESS_HZ * factor ** 0.75)
+        levels.append((start, start + hold, rest_current * factor, 0.0, 0.0))
+        start += hold
+    return levels
+
+
+def pwl(levels, column, edge=2e-9):
+    points = [(0.0, levels[0][column])]
+    for previous, level in zip(levels, levels[1:]):
+        points += [(level[0], previous[column]), (level[0] + edge, level[column])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def ring_deck(levels):
+    stop = levels[-1][1]
+    return "\n".join([
+        "vvdd bench_vdd 0 pwl(0 0 20n {vdd})",
+        "vshift shift_vdd 0 pwl(0 0 20n {vdd})",
+        "vload load_vdd 0 pwl(0 0 20n {vdd})",
+        # the ring's current from a PMOS mirror, so its supply node sees a drain as in the channel
+        f"iref bias 0 {pwl(levels, 2)}",
+        "xdiode bias bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u",
+        "xsource feed bias bench_vdd bench_vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u",
+        "vsense feed supply 0",
+        "cw_supply supply 0 20f",
+        "xring supply " + channel.bus("phase", channel.PHASES) + " shift_vdd shift_vdd 0 ring",
+        ".subckt quantizer_input in vdd vss",
+        "xp out in vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u",
+        "xn out in vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u",
+        "cin in vss 5f",
+        ".ends",
+        "\n".join(f"xload{index} phase{index} load_vdd 0 quantizer_input"
+                  for index in range(channel.PHASES)),
+        ".option method=trap reltol=1e-3",
+        ".save v(phase0) v(supply) i(vsense)",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.2n {stop:.6g} 0 0.2n uic",
+        "wrdata ring.txt v(phase0) v(supply) i(vsense)",
+        ".endc",
+    ])
+
+
+def stage_deck(pmos, nmos, ring_volts):
+    """Each stage device as it drives a node through the next stage's threshold.
+
+    The node is held at half the ring supply by a source whose current is the
+    output, and a source in series with the driving device's gate is the input.
+    """
+    def device(words, name, drain, gate, source):
+        return " ".join([name, drain, gate, source, source] + words[5:])
+    return "\n".join([
+        f".param ring_volts={ring_volts:.6g}",
+        "vsupply supply 0 {ring_volts}",
+        "* rising node: the input is low, so the pull-up conducts",
+        "vlow low 0 0",
+        "vgate_p gate_p low dc 0 ac 1",
+        device(pmos, "xrise_p", "rise", "gate_p", "supply"),
+        device(nmos, "xrise_n", "rise", "low", "0"),
+        "vhold_rise rise 0 {ring_volts/2}",
+        "hsense_rise sense_rise 0 vhold_rise 1",
+        "* falling node: the input is high, so the pull-down conducts",
+        "vhigh high 0 {ring_volts}",
+        "vgate_n gate_n high dc 0 ac 1",
+        device(pmos, "xfall_p", "fall", "high", "supply"),
+        device(nmos, "xfall_n", "fall", "gate_n", "0"),
+        "vhold_fall fall 0 {ring_volts/2}",
+        "hsense_fall sense_fall 0 vhold_fall 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let rise_ua = i(vhold_rise)*1e6",
+        "let fall_ua = -i(vhold_fall)*1e6",
+        'echo "rise_current_ua = $&rise_ua"',
+        'echo "fall_current_ua = $&fall_ua"',
+        "noise v(sense_rise) vgate_p dec 10 10 10meg 1",
+        "setplot noise1",
+        "wrdata stage_rise.txt onoise_spectrum inoise_spectrum onoise_n.xrise_p.nsg13_lv_pmos",
+        "noise v(sense_fall) vgate_n dec 10 10 10meg 1",
+        "setplot noise3",
+        "wrdata stage_fall.txt onoise_spectrum inoise_spectrum onoise_n.xfall_n.nsg13_lv_nmos",
+        ".endc",
+    ])
+
+
+def noise_deck(freq_code, gain_code, ring_volts):
+    """The front-end noise bench at this part's codes and ring voltage."""
+    text = (spice.ROOT / "benches" / "front_end_noise.sp").read_text()
+    lines = text.splitlines()
+    if len(lines) < 3 or lines[-1].strip().lower() != ".end":
+        raise spice.SimulationError("benches/front_end_noise.sp must end with .end")
+    body = "\n".join(lines[1:-1])
+    for name, value in (("gain_code", gain_code), ("freq_code", freq_code),
+                        ("ring_rest", ring_volts)):
+        body = _replace_param(body, name, value)
+    return body
+
+
+def _replace_param(body, name, value):
+    pattern = re.compile(rf"(?im)^(\.param\b.*?\b{name}=)([-+0-9.eE]+)")
+    found = pattern.findall(body)
+    if len(found) != 1:
+        raise spice.SimulationError(f"benches/front_end_noise.sp sets {name} {len(found)} times")
+    return pattern.sub(lambda match: f"{match.group(1)}{value:.6g}", body)
+
+
+# RUNS
+
+def run_front_end(corner, freq_code, gain_code):
+    point = spice.run(corner, "model_point", operating_point_deck(freq_code, gain_code))
+    for key in ("input_rest_v", "vcm_v", "rest_current_ua", "divider"):
+        if key not in point:
+            raise spice.SimulationError(f"model_point printed no {key}")
+    deck = sweep_deck(freq_code, gain_code, point["input_rest_v"])
+    spice.run(corner, "model_sweep", deck, files=["sweep.txt"])
+    data = np.loadtxt(corner.folder / "sweep.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise spice.SimulationError("sweep.txt must hold four columns")
+    inputs = np.round(np.arange(point["input_rest_v"] - INPUT_SPAN,
+                                point["input_rest_v"] + INPUT_SPAN + INPUT_STEP / 2,
+                                INPUT_STEP), 9)
+    if data.shape[0] != inputs.size * DRAIN_VOLTS.size:
+        raise spice.SimulationError(f"sweep.txt holds {data.shape[0]} points, "
+                                    f"expected {inputs.size * DRAIN_VOLTS.size}")
+    swept = data[:, 0].reshape(DRAIN_VOLTS.size, inputs.size)
+    if not np.allclose(swept, inputs[None, :], atol=1e-6):
+        raise spice.SimulationError("sweep.txt does not hold the swept input levels")
+    current = data[:, 1].reshape(DRAIN_VOLTS.size, inputs.size)
+    node = data[:, 3].reshape(DRAIN_VOLTS.size, inputs.size)
+    capacitance = model.SOURCE_CAPACITANCE * (1 / point["divider"] - 1)
+    return point, model.Transconductor(inputs, DRAIN_VOLTS.copy(), current), \
+        model.InputNode(capacitance, inputs, node[DRAIN_VOLTS.size // 2])
+
+
+def run_ring(corner, rest_current):
+    levels = ring_schedule(rest_current)
+    netlist = with_gate_offsets(corner.netlist.read_text(),
+                                {"pmos": pwl(levels, 3), "nmos": pwl(levels, 4)})
+    offset_netlist = corner.folder / "ring_offsets.spice"
+    offset_netlist.write_text(netlist)
+    run = dataclasses.replace(corner, netlist=offset_netlist)
+    spice.run(run, "model_ring", ring_deck(levels), files=["ring.txt"])
+    return ring_levels(corner, levels)
+
+
+def ring_levels(corner, levels):
+    """The ring's frequency, supply and current over each level of its run."""
+    time, columns = spice.read_columns(corner.folder / "ring.txt", ["phase0", "supply", "sense"])
+    edges = measure.crossings(time, columns["phase0"], corner.vdd / 2)
+    windows = []
+    for start, stop, _, _, _ in levels:
+        begin = start + (WARM_UP - 0.2e-6 if start == 0 else STEP_SETTLE)
+        stop = min(stop, time[-1])
+        windows.append((measure.frequency(edges, begin, stop),
+                        measure.average(time, columns["supply"], begin, stop),
+                        measure.average(time, columns["sense"], begin, stop)))
+    rest, pmos, nmos = windows[:3]
+    staircase = np.array(windows[3:])
+    ring = model.Ring(staircase[:, 2], staircase[:, 0], staircase[:, 1])
+    sensitivity = model.GateSensitivity((pmos[0] - rest[0]) / GATE_OFFSET,
+                                        (nmos[0] - rest[0]) / GATE_OFFSET)
+    return ring, sensitivity, rest
+
+
+def run_stage(corner, ring_volts):
+    pmos, nmos = stage_lines(corner.netlist.read_text())
+    figures = spice.run(corner, "model_stage", stage_deck(pmos, nmos, ring_volts),
+                        files=["stage_rise.txt", "stage_fall.txt"])
+    parts = {}
+    for edge, device in (("rise", "pmos"), ("fall", "nmos")):
+        key = f"{edge}_current_ua"
+        if key not in figures:
+            raise spice.SimulationError(f"model_stage printed no {key}")
+        data = np.loadtxt(corner.folder / f"stage_{edge}.txt", ndmin=2)
+        if data.shape[1] != 6:
+            raise spice.SimulationError(f"stage_{edge}.txt must hold six columns")
+        parts[device] = model.EdgeNoise(figures[key] * 1e-6, data[:, 0], data[:, 1], data[:, 3],
+                                        data[:, 5])
+    return parts["pmos"], parts["nmos"]
+
+
+def run_noise(corner, freq_code, gain_code, ring_volts):
+    spice.run(corner, "model_noise", noise_deck(freq_code, gain_code, ring_volts),
+              files=["noise_spectrum.txt"])
+    data = np.loadtxt(corner.folder / "noise_spectrum.txt", ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 10:
+        raise spice.SimulationError("noise_spectrum.txt must hold two columns")
+    return data[:, 0], data[:, 1]
+
+
+def run_gain(corner, freq_code, gain_code):
+    gain = trim.measure_gain(corner, freq_code, gain_code, vdd=None, temp=None,
+                             name="model_gain")
+    return gain, trim.input_level(corner)
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in CODES:
+        raise spice.SimulationError(f"no trim codes for process {process!r}")
+    freq_code, gain_code = CODES[process]
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    channel.parts(corner.folder)
+
+    point, transconductor, node = run_front_end(corner, freq_code, gain_code)
+    ring, sensitivity, rest = run_ring(corner, point["rest_current_ua"] * 1e-6)
+    pmos, nmos = run_stage(corner, rest[1])
+    noise_freq, noise_density = run_noise(corner, freq_code, gain_code, rest[1])
+    transistor_gain, gain_input = run_gain(corner, freq_code, gain_code)
+
+    channel_model = model.Channel(node, transconductor, ring,
+                                  model.RingNoise.from_stage(rest[0], pmos, nmos, sensitivity),
+                                  noise_freq, noise_density)
+    figures = model.report(channel_model, transistor_gain, gain_input, trim.GAIN_LEVEL,
+                           corner.folder)
+    print(f"freq_code = {freq_code}")
+    print(f"gain_code = {gain_code}")
+    print(f"ring_alone_mhz = {rest[0] / 1e6:.6g}")
+    print(f"ring_volts = {rest[1]:.6g}")
+    print(f"pmos_sensitivity_mhz_per_v = {sensitivity.pmos / 1e6:.6g}")
+    print(f"nmos_sensitivity_mhz_per_v = {sensitivity.nmos / 1e6:.6g}")
+    spice.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NetlistError, spice.SimulationError, measure.MeasureError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
