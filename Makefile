@@ -11,7 +11,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl flow channel bench test unit signoff crossed clean
+.PHONY: all venv rtl flow channel bench test unit signoff crossed curves clean
 
 all: venv rtl flow channel
 
@@ -77,6 +77,23 @@ crossed: venv rtl layout
 	  signoff sim tests/cases/crossed_corners.toml $$bench --corner $$corner \
 	    --out build/signoff/crossed_$${bench}_$$corner || exit 1; \
 	done; done
+
+# DATASHEET CURVES
+# Typical runs of the benches behind the datasheet's curves, outside CI, then the
+# PNGs in doc/. Linearity runs without its mismatch samples, since the curve is a
+# typical part's, and the noise curve is the hot run, the noisier of the two.
+# signoff sim exits non-zero when a row is missed, as the noise rows are, so its
+# status is ignored here. Every run empties its folder first, so a failed run
+# leaves no figures behind and the plot step stops on it.
+curves: venv rtl layout
+	-signoff sim signoff/osscar.toml linearity --corner typical --samples 0 --out build/signoff/curves_linearity
+	-signoff sim signoff/osscar.toml front_end_noise --corner typical --out build/signoff/curves_noise
+	-signoff sim signoff/osscar.toml model --corner typical --out build/signoff/curves_model
+	-signoff sim tests/cases/curves.toml freq_code_sweep --corner typical --out build/signoff/curves_sweep
+	$(PYTHON) doc/plot_curves.py --linearity build/signoff/curves_linearity/spec/linearity/typical \
+	  --sweep build/signoff/curves_sweep/spec/freq_code_sweep/typical \
+	  --noise build/signoff/curves_noise/spec/front_end_noise/typical_temp_85 \
+	  --model build/signoff/curves_model/spec/model/typical
 
 test: unit signoff
 

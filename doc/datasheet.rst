@@ -1,0 +1,596 @@
+Datasheet
+=========
+
+Osscar digitises a capacitive MEMS microphone for the interface die of a
+digital microphone. It is an open-loop ring-oscillator VCO-ADC on IHP SG13G2
+with sg13_lv devices only, one supply of 1.08 to 1.32 V and a range of -20 to
+85 C.
+
+Each side of the differential microphone reaches the gate of a degenerated
+PMOS transconductor through its own 2 pF, with no buffer. The transconductor
+current is the supply current of an 11-stage single-ended ring, so the ring
+turns input voltage into frequency and its phase integrates the input. Every
+ring phase reaches logic levels through a level shifter that takes phase i as
+its true input and phase i+1 as its complement, so the rings need no replica
+regulator. A SystemVerilog quantizer captures the 11 shifted phases of each
+ring and a 7-bit cycle counter on every edge of the 3 MHz clock, which gives
+22 steps per ring cycle, and puts out the difference of the two rings' counts
+as a 10-bit two's-complement word at 3 MS/s. A test mode sums one ring's
+count over 16 clock periods, so a wafer tester can read each part's rest
+frequency and gain and set the two 4-bit trims.
+
+::
+
+              2 pF                                                3 MHz clk
+   mic_p ----||--+-- inp --[transconductor P]--> ring P --LS x11--+
+                 |                |                               |   +-----------+
+             pseudo-R         gain_trim                           +-->| quantizer |--> data[12:0]
+                 |                |                               |   |   (RTL)   |--> valid
+           bias (vcm) <-- mirror <-- iref, freq_trim              |   +-----------+
+                 |                |                               |         |
+             pseudo-R         gain_trim                           |       settle --> bias
+                 |                |                               |
+   mic_n ----||--+-- inn --[transconductor N]--> ring N --LS x11--+
+
+The bias holds each input at its DC level (vcm) through a MOS
+pseudo-resistor. vcm comes from a replica of one transconductor half, fed by
+the programmable mirror, so the input PMOS carries a fixed multiple of the
+replica current whatever the supply and threshold.
+
+Pins
+----
+
+The IP is the analog channel together with the quantizer. ``settle`` and the
+22 ring phases run between the two and are not brought out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 24 52
+
+   * - Pin
+     - Dir
+     - Domain or level
+     - Description
+   * - ``inp``, ``inn``
+     - in
+     - analog, DC at vcm
+     - Microphone inputs, each driven by its side of the MEMS through 2 pF.
+       A positive differential input (``inp`` above ``inn``) gives a
+       positive word.
+   * - ``iref``
+     - in
+     - analog current
+     - Reference current, 5 uA into the pin from a source referred to vdd.
+       The pin is pulled to vss while ``en`` is low.
+   * - ``clk``
+     - in
+     - vdd logic, 3 MHz
+     - Sample clock. The capture, sum and output registers run on its rising
+       edge.
+   * - ``rst_n``
+     - in
+     - vdd logic, asynchronous
+     - Reset, active low. It is asserted asynchronously and released through
+       two clk edges.
+   * - ``en``
+     - in
+     - vdd logic, asynchronous
+     - Channel enable. It switches the transconductor, mirror, bias and rings
+       directly and is synchronised by two clk edges for the quantizer.
+   * - ``test_mode``
+     - in
+     - vdd logic, asynchronous
+     - High selects the 16-period sum of one ring instead of the word.
+       Synchronised by two clk edges.
+   * - ``ring_select``
+     - in
+     - vdd logic, asynchronous
+     - Ring summed in test mode (0 for P, 1 for N). Synchronised by two clk
+       edges.
+   * - ``gain_trim[3:0]``
+     - in
+     - vdd logic, static
+     - Degeneration of both transconductor halves and of the replica. A
+       higher code gives less degeneration and more gain.
+   * - ``freq_trim[3:0]``
+     - in
+     - vdd logic, static
+     - Mirror ratio, which sets the rest current and rest frequency. A
+       higher code gives more current.
+   * - ``data[12:0]``
+     - out
+     - clk, registered
+     - x_n - x_p in normal mode, 10-bit two's complement sign-extended to
+       13 bits. In test mode the selected ring's count summed over 16
+       periods, unsigned.
+   * - ``valid``
+     - out
+     - clk, registered
+     - High for one clk period with each new word, which is every period in
+       normal mode and every 16th in test mode.
+   * - ``vdd``
+     - supply
+     - 1.08 to 1.32 V
+     - The one supply of the channel and the quantizer.
+   * - ``vss``
+     - supply
+     - 0 V
+     - Ground and substrate.
+
+The trim pins drive the analog blocks directly. They are neither
+synchronised nor seen by the quantizer, so a code change does not restart a
+test-mode sum.
+
+The benches drive the logic pins from inverter pairs on their own supply,
+feed ``clk`` through 50 Ohm with 1 ns edges and ``iref`` from a PMOS current
+source, and read ``data`` and ``valid`` at each clk falling edge.
+
+Normal operation
+----------------
+
+Enable and start-up
+~~~~~~~~~~~~~~~~~~~
+
+With ``en`` low the mirror, the bias and both rings are off, ``settle`` is
+high and ``valid`` is low. While ``settle`` is high a switch on each input
+ties it to vcm, so the inputs start at their DC level instead of waiting
+milliseconds for the pseudo-resistors.
+
+We number clk rising edges from the first one that samples ``en`` high
+(edge e). A host releases ``rst_n`` first. The first edge that can sample
+``en`` is the third one after ``rst_n`` rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Event
+   * - before e
+     - ``en`` rises. The mirror, bias and rings start at once.
+   * - e + 3
+     - ``settle`` falls, 1.0 to 1.33 us after ``en``.
+   * - e + 6
+     - First word with ``valid`` high. It spans the capture interval from
+       edge e + 3 to edge e + 4.
+   * - e + 21
+     - First test-mode sum when ``test_mode`` is already high.
+
+The rings must oscillate within 2 us of ``en``. The ``startup`` bench
+measured 0.54 to 0.72 us for both rings to stay within 2% of their settled
+period. vcm and the inputs come within 2 mV of their operating point 0.65 to
+0.85 us after ``en`` from every node at 0 V (``bias_startup``, schematic), so
+the bias has settled before ``settle`` falls.
+
+When ``en`` falls before edge f, the rings stop at once while ``settle``
+rises only on edge f + 2 and ``valid`` stays high through edge f + 4. The
+words registered on edges f + 2 to f + 4 span the stop and must be
+discarded.
+
+Output word
+~~~~~~~~~~~
+
+Each ring's count x is its phase advance between two captures in steps of
+1/22 cycle, 22 f / 3 MHz, which is 220 at the 30 MHz rest frequency. The
+word is x_n - x_p, 10-bit two's complement sign-extended into
+``data[12:0]``. A positive input on ``inp`` slows the P ring, so a positive
+differential input gives a positive word.
+
+A word registered on edge m is the phase advance between the captures at
+edges m - 3 and m - 2, because the captures pass through a second register
+stage against metastability. ``valid`` is high for the clk period after
+each word, which in normal mode is every period.
+
+Each ring count saturates at 511 (69.8 MHz), and the phase is kept modulo
+2816 steps, which aliases only above 384 MHz. An overload therefore clips
+instead of folding back, and the word stays within +-511.
+
+Full scale and input
+~~~~~~~~~~~~~~~~~~~~
+
+Full scale is 240 mVrms differential at the microphone source, which peaks
+at +-340 mV. The channel is designed for a signed span of 440 codes over
+-340 to +340 mV (88 MHz/V per input at the source, about 106 MHz/V at the
+gate), and a typical part trimmed to codes 7/7 spans 438 codes
+(``channel``, CI run below).
+
+The pseudo-resistor must carry the input gate's tunnelling current (about
+22 pA at typical and 27 C) with a small drop, so it is well under a teraohm
+and the input high-pass corner lies near 100 Hz rather than below 1 Hz. The
+design notes (Transconductor, mirror and bias) give the pseudo-resistor as
+0.60 to 0.49 GOhm from 1.08 to 1.32 V in operating points at typical and
+27 C on the schematic, taken before the trims were re-centred. With the
+2.4 pF input node that estimates the corner at about 110 to 135 Hz. No bench
+has measured the corner, and no figure exists for the other corners.
+
+Trim and test mode
+------------------
+
+Both codes are set per part on a wafer tester at 1.2 V and 27 C, in the
+order below, and then held over supply and temperature. ``osscar/trim.py``
+runs the same search on the transistor benches, with ring frequencies read
+from the transient instead of test-mode sums.
+
+#. Frequency code. With gain code 8, no input, ``test_mode`` high and
+   ``ring_select`` low, read the P ring's sum at frequency codes 4 and 12.
+   Each sum gives f = sum x 3 MHz / 352. Interpolate linearly between the
+   two codes to 30 MHz, round, and clip to 0 to 15.
+#. Gain code. At the chosen frequency code and gain code 8, set the source
+   of ``inp`` to +0.1 V and then to -0.1 V from its rest level, and read a
+   P ring sum at each level. The gain at the source is the frequency at
+   -0.1 V less the frequency at +0.1 V, over 0.2 V. The new code is the one
+   whose predicted gain lies nearest 88 MHz/V. The prediction scales the
+   measured gain by the ratio of the source impedances, each the code's
+   degeneration plus the input device's 1/gm (the ladder table in
+   ``osscar/trim.py``, from operating points at typical, 1.2 V and 27 C).
+#. Both codes are held on the trim pins by fuses or bonding.
+
+A sum registered on edge m covers the captures from edge m - 18 to edge
+m - 2. After a trim code change or an input step the tester therefore
+discards the sum in progress and takes a later one. The settling of the
+bias after a trim code change has not been measured. The input step decays
+towards vcm with the pseudo-resistor's time constant, about 1.2 to 1.4 ms by
+the estimate above, which is about 0.4% for each 5.33 us sum. Each level is
+therefore read in the first whole sum after its step.
+
+Mode changes
+~~~~~~~~~~~~
+
+``test_mode`` and ``ring_select`` pass through a two-stage synchroniser, so
+the quantizer keeps its old setting for two edges after a change. On the
+third edge it drops the word and restarts the sum. Edge k below is the first
+clk rising edge that samples the new pin level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Edge
+     - ``test_mode`` rises
+     - ``ring_select`` changes in test mode
+     - ``test_mode`` falls
+   * - k, k + 1
+     - ``valid`` high, normal words
+     - ``valid`` high only if a sum of the old ring completes there
+     - ``valid`` high only if a sum completes there
+   * - k + 2
+     - ``valid`` low
+     - ``valid`` low
+     - ``valid`` low
+   * - k + 3
+     - ``valid`` low
+     - ``valid`` low
+     - first normal word, spanning edge k to edge k + 1
+   * - k + 4 to k + 17
+     - ``valid`` low
+     - ``valid`` low
+     - normal words on every edge
+   * - k + 18
+     - first sum, captures from edge k to edge k + 16
+     - first sum of the new ring, captures from edge k to edge k + 16
+     - normal words on every edge
+   * - later
+     - a sum every 16 edges (k + 34, k + 50)
+     - a sum every 16 edges
+     - normal words on every edge
+
+The first sum therefore covers only capture intervals after the change.
+``data`` holds its last value while ``valid`` is low, so it is read only
+with ``valid`` high. A sum that completes on edge k or k + 1 is a whole
+16-period sum of the old setting.
+
+The tester drives ``test_mode`` and ``ring_select`` half a period ahead of
+clk edge k and discards every word registered on edges k to k + 2. The next
+word with ``valid`` high is the first one of the new setting, a sum on edge
+k + 18 or a normal word on edge k + 3.
+
+Note that waiting for ``valid`` to fall works as a marker only when
+``test_mode`` rises. After a ``ring_select`` change or when ``test_mode``
+falls, a sum of the old setting can still arrive with ``valid`` high on edge
+k or k + 1. A pin that changes within the setup time of edge k can be taken
+on edge k + 1 instead, which moves every edge in the table by one.
+
+The sequence is read from the quantizer's RTL. ``tests/test_test_mode_sequence.py``
+holds every edge of the table to the quantizer's cycle model, with the two
+rings at distinct frequencies so that a word and a sum differ in value, and
+``logic_bench`` compares the RTL with the model on every clk edge through the
+same mode changes (0 failures in the CI run below).
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table comes from the CI run of commit e03b023 (``.ci/run`` on a clean
+clone, whose ``make test`` runs ``signoff run`` on ``signoff/osscar.toml``
+and ``signoff/ring.toml``). The corners are typical (tt, 1.2 V, 27 C), slow
+(ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+Rows marked -20/85 C also run at both ends of the temperature range at every
+corner. Min and max are the extremes over every corner, temperature and
+sample of the row. Where the typical cell is empty, the run's summary gives
+only that range, and no per-corner figure is stated. Power is specified at
+typical and 1.2 V only.
+
+The level column names what was simulated:
+
+- ``extracted`` is the drawn ring as extracted (capacitance only, fingers
+  merged) with the transconductor, mirror and bias as schematics.
+- ``schematic`` is the transconductor, mirror and bias as schematics, with
+  stand-ins for the rings.
+- ``routed`` is the routed logic of the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 8 8 9 27 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench and conditions
+     - Level
+   * - Signed code span, -340 to +340 mV at the source
+     - 432
+     - 438
+     - 458
+     - codes
+     - ``channel``, production trim (7/7 at typical), whole channel with the
+       co-simulated quantizer
+     - extracted
+   * - Rest frequency, trimmed, -20/85 C
+     - 27.5
+     -
+     - 33.7
+     - MHz
+     - ``rest_frequency``, production trim, then both rings
+     - extracted
+   * - Linearity deviation over +-340 mV
+     - 0.23
+     -
+     - 0.30
+     - % of span
+     - ``linearity``, gain code 15, supply through the package
+     - extracted
+   * - Linearity deviation, 5 mismatch samples
+     - 0.20
+     -
+     - 0.23
+     - % of span
+     - ``linearity`` at typical, fixed seeds
+     - extracted
+   * - Differential offset, 5 mismatch samples
+     - -0.245
+     -
+     - 0.174
+     - MHz
+     - ``linearity`` at 0 V, typical, fixed seeds
+     - extracted
+   * - Start-up from ``en``
+     - 0.54
+     -
+     - 0.72
+     - us
+     - ``startup``, codes 0/0, both rings within 2% of their period
+     - extracted
+   * - Test-mode count error
+     - 0.0001
+     -
+     - 0.012
+     - % of count
+     - ``test_count``, P ring with the co-simulated quantizer, codes 8/8
+     - extracted
+   * - Power, total
+     -
+     - 686
+     -
+     - uW
+     - analog plus logic, typical and 1.2 V only
+     - extracted and routed
+   * - Power, analog
+     -
+     - 477
+     -
+     - uW
+     - ``power``, frequency code 15, with the 5 uA reference
+     - extracted
+   * - Power, logic
+     -
+     - 209
+     -
+     - uW
+     - the routed design's power report
+     - routed
+   * - Ring edge spacing error
+     - 0.126
+     -
+     - 0.207
+     - step
+     - ``ring_edges``, ring with its shifters at 15, 30 and 45 MHz
+     - extracted
+   * - Bias start-up from ``en``, every node from 0 V
+     - 0.65
+     -
+     - 0.85
+     - us
+     - ``bias_startup``, codes 0/0, vcm and inputs within 2 mV
+     - schematic
+   * - Tracking-loop phase margin
+     - 98.7
+     -
+     - 105.6
+     - degrees
+     - ``loop_gain``, Tian's method, codes 8/8
+     - schematic
+   * - Mirror-loop phase margin
+     - 100.8
+     -
+     - 103.4
+     - degrees
+     - ``loop_gain``
+     - schematic
+   * - Pseudo-resistor gate loop, peak under 0 dB
+     - 7.0
+     -
+     - 7.5
+     - dB
+     - ``loop_gain``
+     - schematic
+   * - Pseudo-resistor gate start-up
+     - 4.2
+     -
+     - 14.0
+     - us
+     - ``bias_startup``
+     - schematic
+   * - Front-end noise, A-weighted at the source, -20/85 C
+     - 37.5
+     -
+     - 79.5
+     - uVrms
+     - ``front_end_noise``, an estimate from .noise, frequency code 8, gain
+       code 7. Limit 5 uVrms, not met.
+     - schematic
+
+Two rows have per-corner figures from runs outside this CI run. Both agree
+with the ends of the ranges above:
+
+- Ring layout (Figures) gives the ring edge spacing error as 0.126, 0.136
+  and 0.207 step at typical, slow and fast, from ``signoff/ring.toml`` on
+  the finger-by-finger extraction.
+- The design notes (Transconductor, mirror and bias) give the bias start-up
+  as 0.73, 0.85 and 0.65 us at typical, slow and fast, without naming the
+  run.
+
+The routed logic meets timing with a 5% derate (0.314 ns of slack at slow
+and 0.106 ns at fast) and routes with no violation. The drawn ring takes
+6649 um2. The other blocks are not drawn yet, so no area of the whole IP
+exists.
+
+Model figures
+~~~~~~~~~~~~~
+
+The model bench gives the model's figures, and the CI run above predates
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Total noise, A-weighted at the source
+     - see the model bench's run
+   * - Oscillator gain against the transistors
+     - see the model bench's run
+   * - THD at 240 mVrms differential
+     - see the model bench's run
+   * - A-weighted SNR at 12 mVrms
+     - see the model bench's run
+
+Published converters
+~~~~~~~~~~~~~~~~~~~~
+
+"A 381.4 uW 114dB-A DR Companding VCO-ADC for MEMS Microphones using a
+Multirate Architecture" (Table I) lists a two-channel companding VCO-ADC in
+130 nm CMOS at 381.6 uW and 3 MS/s with 114.3 dB-A of dynamic range, and
+the open-loop VCO-ADC of its reference [6] at 438.1 uW and 3.072 MS/s with
+108 dB-A. Both take a high-impedance input, as Osscar does. Osscar is a
+single open-loop channel at 686 uW and 3 MS/s on one 1.08 to 1.32 V supply.
+Its dynamic range waits for the model and will be limited by the front-end
+noise above.
+
+Limits not met
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 44
+
+   * - Row
+     - Limit
+     - Best figure
+     - Status and reason
+   * - ``front_end_noise``
+     - at most 5 uVrms
+     - 37.5 to 79.5 uVrms (CI run above, worst at fast and 85 C)
+     - Out of reach on sg13_lv. The pseudo-resistor must carry the 2 nm
+       input gate's tunnelling current within the 20 mV input DC error, and
+       its channel noise, the gate current's shot noise and the PMOS flicker
+       noise set a floor near 43 uVrms at typical. Three attempts are
+       recorded (design notes, Front-end noise). The lowest worst-corner figure among them is 75.0 uVrms
+       (attempt 3, schematic), which was dropped because it left about 1 mV
+       of the DC error budget at fast and 85 C.
+   * - ``total_noise``
+     - at most 7 uVrms, model
+     - none
+     - Out of reach, because the total contains the front-end noise. The
+       same three attempts stand for it.
+   * - ``model_gain``
+     - at most 3%
+     - none
+     - The model is not built in the CI run above.
+   * - ``rest_frequency`` on the extracted ring (``signoff/ring.toml``)
+     - 25.5 to 34.5 MHz
+     - 27.5 to 33.7 MHz
+     - Met, and held open until the transconductor, mirror and bias are
+       drawn, because sign-off judges the undrawn blocks as schematics.
+   * - ``thd`` (stretch)
+     - under 1% at 240 mVrms, model
+     - none
+     - Not built. A stretch row is printed and gates nothing.
+   * - ``snr`` (stretch)
+     - at least 67 dB at 12 mVrms, model
+     - none
+     - Not built. A stretch row is printed and gates nothing.
+   * - Rest current against supply (design budget)
+     - 1% of rest frequency for supply
+     - -3.2% and +2.5% of ring current from 1.08 to 1.32 V
+     - Open. Operating points at typical on the schematic, taken before the
+       trims were re-centred and the bias current doubled. The input DC
+       error and the input pair's channel-length modulation make most of
+       it. The rest-frequency row holds at every corner.
+   * - Shifter delay at 45 MHz (design budget)
+     - at most 2 ns at slow
+     - 2.49, 2.78 and 2.49 ns at typical, slow and fast
+     - Open. The edges still hold 0.25 step of uniform (``ring_edges``,
+       extracted).
+   * - Ring headroom at slow (design budget)
+     - ring supply at most 0.52 V at 45 MHz
+     - 0.525 V
+     - Open (``ring_edges`` at slow, extracted). It is set by the ring
+       stages.
+
+Biasing the pseudo-resistor several thermal voltages past zero would carry
+the gate current with shot noise alone, for about 30 uVrms in all by the
+estimate of design review L4. It has not been built, so it has no measured
+figure.
+
+Curves
+------
+
+``doc/plot_curves.py`` generates every plot below except the layout, which
+``layout/plot.py`` renders from the GDS.
+
+.. figure:: linearity.png
+
+   Differential ring frequency against differential input over +-340 mV,
+   from ``linearity`` (extracted ring).
+
+.. figure:: rest_frequency_code.png
+
+   Rest frequency against frequency trim code at gain code 7, from
+   ``freq_code_sweep`` (extracted ring).
+
+.. figure:: front_end_noise.png
+
+   Front-end noise density referred to the source, an estimate from
+   ``front_end_noise`` (.noise, schematic).
+
+.. figure:: model_spectrum_full_scale.png
+
+   Output spectrum of the model at 240 mVrms differential.
+
+.. figure:: model_spectrum_12mv.png
+
+   Output spectrum of the model at 12 mVrms differential.
+
+.. figure:: ring_layout.png
+
+   One ring with its eleven level shifters as drawn.
