@@ -202,46 +202,40 @@ def ring_deck(levels):
     ])
 
 
+# rising node: the input is low, so the pull-up drives it; falling node: the reverse
+EDGES = (("rise", "pmos", "0"), ("fall", "nmos", "{ring_volts}"))
+
+
 def stage_deck(pmos, nmos, ring_volts):
     """Each stage device as it drives a node through the next stage's threshold.
 
     The node is held at half the ring supply by a source whose current is the
     output, and a source in series with the driving device's gate is the input.
     """
-    def device(words, name, drain, gate, source):
-        return " ".join([name, drain, gate, source, source] + words[5:])
-    return "\n".join([
-        f".param ring_volts={ring_volts:.6g}",
-        "vsupply supply 0 {ring_volts}",
-        "* rising node: the input is low, so the pull-up conducts",
-        "vlow low 0 0",
-        "vgate_p gate_p low dc 0 ac 1",
-        device(pmos, "xrise_p", "rise", "gate_p", "supply"),
-        device(nmos, "xrise_n", "rise", "low", "0"),
-        "vhold_rise rise 0 {ring_volts/2}",
-        "hsense_rise sense_rise 0 vhold_rise 1",
-        "* falling node: the input is high, so the pull-down conducts",
-        "vhigh high 0 {ring_volts}",
-        "vgate_n gate_n high dc 0 ac 1",
-        device(pmos, "xfall_p", "fall", "high", "supply"),
-        device(nmos, "xfall_n", "fall", "gate_n", "0"),
-        "vhold_fall fall 0 {ring_volts/2}",
-        "hsense_fall sense_fall 0 vhold_fall 1",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let rise_ua = i(vhold_rise)*1e6",
-        "let fall_ua = -i(vhold_fall)*1e6",
-        'echo "rise_current_ua = $&rise_ua"',
-        'echo "fall_current_ua = $&fall_ua"',
-        "noise v(sense_rise) vgate_p dec 10 10 10meg 1",
-        "setplot noise1",
-        "wrdata stage_rise.txt onoise_spectrum inoise_spectrum onoise_n.xrise_p.nsg13_lv_pmos",
-        "noise v(sense_fall) vgate_n dec 10 10 10meg 1",
-        "setplot noise3",
-        "wrdata stage_fall.txt onoise_spectrum inoise_spectrum onoise_n.xfall_n.nsg13_lv_nmos",
-        ".endc",
-    ])
+    devices = {"pmos": (pmos, "supply"), "nmos": (nmos, "0")}
+    lines = [f".param ring_volts={ring_volts:.6g}", "vsupply supply 0 {ring_volts}"]
+    control = [".control", "set num_threads=1", "op"]
+    analyses = []
+    for plot, (edge, driver, level) in enumerate(EDGES):
+        lines.append(f"vinput_{edge} input_{edge} 0 {level}")
+        lines.append(f"vgate_{edge} gate_{edge} input_{edge} dc 0 ac 1")
+        for kind, (words, source) in devices.items():
+            gate = f"gate_{edge}" if kind == driver else f"input_{edge}"
+            lines.append(" ".join([f"x{edge}_{kind}", edge, gate, source, source] + words[5:]))
+        lines.append(f"vhold_{edge} {edge} 0 {{ring_volts/2}}")
+        lines.append(f"hsense_{edge} sense_{edge} 0 vhold_{edge} 1")
+        # current into the held node, positive for the pull-up and negative for the pull-down
+        sign = "" if driver == "pmos" else "-"
+        control += [f"let {edge}_ua = {sign}i(vhold_{edge})*1e6",
+                    f'echo "{edge}_current_ua = $&{edge}_ua"']
+        analyses += [
+            f"noise v(sense_{edge}) vgate_{edge} dec 10 10 10meg 1",
+            # each noise run adds a spectrum plot and a total plot
+            f"setplot noise{2 * plot + 1}",
+            f"wrdata stage_{edge}.txt onoise_spectrum inoise_spectrum "
+            f"onoise_n.x{edge}_{driver}.nsg13_lv_{driver}",
+        ]
+    return "\n".join(lines + control + analyses + [".endc"])
 
 
 def noise_deck(freq_code, gain_code, ring_volts):
@@ -328,7 +322,7 @@ def run_stage(corner, ring_volts):
     figures = spice.run(corner, "model_stage", stage_deck(pmos, nmos, ring_volts),
                         files=["stage_rise.txt", "stage_fall.txt"])
     parts = {}
-    for edge, device in (("rise", "pmos"), ("fall", "nmos")):
+    for edge, device, _ in EDGES:
         key = f"{edge}_current_ua"
         if key not in figures:
             raise spice.SimulationError(f"model_stage printed no {key}")
