@@ -129,3 +129,15 @@ fault) finished within the first 23 minutes beside it. The whole
 ``.ci/run`` took 57 minutes (308 CPU-minutes), against the 30-minute aim.
 The longest single runs (``channel`` and ``test_count``) set the critical
 path.
+
+The model bench came after that run. It makes four block runs (the front
+end's operating point, DC sweep and .noise, the extracted ring over a 4 us
+current staircase, and one stage's .noise), one half-channel transient of
+1.7 us for the transistors' gain, and about 30 s of Python for the model's
+four records through the bit-exact quantizer. With ``signoff sim`` at
+typical, its three runs (27, -20 and 85 C) took 777 CPU-seconds side by side
+(the bench and model of commit 6b0419e, run just before it was committed),
+about 4.3 CPU-minutes a run and 5 minutes of wall time.
+Nine runs at the three corners and the planted degeneration fault's three add
+about 52 CPU-minutes to CI.
+

@@ -196,11 +196,13 @@ gate), and a typical part trimmed to codes 7/7 spans 438 codes
 The pseudo-resistor must carry the input gate's tunnelling current (about
 22 pA at typical and 27 C) with a small drop, so it is well under a teraohm
 and the input high-pass corner lies near 100 Hz rather than below 1 Hz. The
-design notes (Transconductor, mirror and bias) give the pseudo-resistor as
-0.60 to 0.49 GOhm from 1.08 to 1.32 V in operating points at typical and
-27 C on the schematic, taken before the trims were re-centred. With the
-2.4 pF input node that estimates the corner at about 110 to 135 Hz. No bench
-has measured the corner, and no figure exists for the other corners.
+model bench reads the pseudo-resistor's conductance at rest from its swept
+current-voltage curve and the input capacitance (about 51 fF) from an ac
+run, which put the corner at 153 Hz at typical and 27 C, 100 to 124 Hz at
+slow and 224 to 247 Hz at fast, over -20 and 85 C (model, on the schematic
+bias). Beyond about 40 mV the pseudo-resistor saturates near 140 pA, so a
+full-scale tone moves both inputs up by 5.5 to 29 mV of common mode and
+distorts below 1 kHz (model figures below).
 
 Trim and test mode
 ------------------
@@ -228,8 +230,8 @@ A sum registered on edge m covers the captures from edge m - 18 to edge
 m - 2. After a trim code change or an input step the tester therefore
 discards the sum in progress and takes a later one. The settling of the
 bias after a trim code change has not been measured. The input step decays
-towards vcm with the pseudo-resistor's time constant, about 1.2 to 1.4 ms by
-the estimate above, which is about 0.4% for each 5.33 us sum. Each level is
+towards vcm with the input node's time constant, 0.64 to 1.6 ms from the
+corners above, which is at most about 0.8% for each 5.33 us sum. Each level is
 therefore read in the first whole sum after its step.
 
 Mode changes
@@ -467,22 +469,91 @@ exists.
 Model figures
 ~~~~~~~~~~~~~
 
-The model bench gives the model's figures, and the CI run above predates
-it.
+The model's figures come from ``signoff sim`` of the model bench at each
+corner on commit caddf76, at -20 and 85 C as well as each corner's own
+temperature. The model takes its parameters from block runs of the schematic
+front end and the extracted ring at the same corner, and its trim codes are
+those that the production trim picks at each process (7/7, 12/12, 3/3).
 
 .. list-table::
    :header-rows: 1
+   :widths: 36 10 10 10 10 24
 
    * - Figure
-     - Result
-   * - Total noise, A-weighted at the source
-     - see the model bench's run
-   * - Oscillator gain against the transistors
-     - see the model bench's run
-   * - THD at 240 mVrms differential
-     - see the model bench's run
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Total noise, A-weighted at the source, -20/85 C
+     - 39.6
+     - 52.5
+     - 76.0
+     - uVrms
+     - at most 7, not met
+   * - Front-end part (.noise estimate)
+     - 39.5
+     - 52.4
+     - 75.9
+     - uVrms
+     -
+   * - Both rings' frequency noise (white, flicker)
+     - 2.51
+     - 2.95
+     - 3.69
+     - uVrms
+     - architecture's share 3.5
+   * - Quantization noise of both rings
+     - 0.90
+     - 1.00
+     - 1.05
+     - uVrms
+     - at most 1.2 (project row)
+   * - Oscillator gain at the source, per input
+     - 87.7
+     - 88.3
+     - 92.1
+     - MHz/V
+     -
+   * - Gain against the transistors' transient
+     - 0.02
+     - 0.46
+     - 0.91
+     - %
+     - at most 3
+   * - THD, 240 mVrms differential, 1 kHz
+     - 0.46
+     - 0.51
+     - 0.62
+     - %
+     - under 1 (stretch)
+   * - THD, 240 mVrms differential, 100 Hz
+     - 2.8
+     - 3.8
+     - 4.3
+     - %
+     - under 1 (stretch), not met
    * - A-weighted SNR at 12 mVrms
-     - see the model bench's run
+     - 45.4
+     - 48.3
+     - 50.5
+     - dB
+     - at least 67 (stretch), not met
+   * - Common-mode shift of the inputs at full scale, 1 kHz
+     - 5.5
+     - 19.4
+     - 29.0
+     - mV
+     -
+   * - Input capacitance per side
+     - 50.3
+     - 51.6
+     - 53.0
+     - fF
+     -
+
+The dynamic range that follows from the total noise is 20 log(240 mV /
+52.5 uV) = 73 dB-A at typical and 70 dB-A at fast and 85 C.
 
 Published converters
 ~~~~~~~~~~~~~~~~~~~~
@@ -492,9 +563,9 @@ Multirate Architecture" (Table I) lists a two-channel companding VCO-ADC in
 130 nm CMOS at 381.6 uW and 3 MS/s with 114.3 dB-A of dynamic range, and
 the open-loop VCO-ADC of its reference [6] at 438.1 uW and 3.072 MS/s with
 108 dB-A. Both take a high-impedance input, as Osscar does. Osscar is a
-single open-loop channel at 686 uW and 3 MS/s on one 1.08 to 1.32 V supply.
-Its dynamic range waits for the model and will be limited by the front-end
-noise above.
+single open-loop channel at 686 uW and 3 MS/s on one 1.08 to 1.32 V supply,
+and its dynamic range of about 73 dB-A on the model is set by the front-end
+noise.
 
 Limits not met
 --------------
@@ -519,26 +590,35 @@ Limits not met
        of the DC error budget at fast and 85 C.
    * - ``total_noise``
      - at most 7 uVrms, model
-     - none
+     - 39.6 uVrms (slow, -20 C); 76.0 uVrms at fast and 85 C
      - Out of reach, because the total contains the front-end noise. The
        same three attempts stand for it.
-   * - ``model_gain``
-     - at most 3%
-     - none
-     - The model is not built in the CI run above.
    * - ``rest_frequency`` on the extracted ring (``signoff/ring.toml``)
      - 25.5 to 34.5 MHz
      - 27.5 to 33.7 MHz
-     - Met, and held open until the transconductor, mirror and bias are
-       drawn, because sign-off judges the undrawn blocks as schematics.
-   * - ``thd`` (stretch)
-     - under 1% at 240 mVrms, model
-     - none
-     - Not built. A stretch row is printed and gates nothing.
+     - Met on the extracted ring. Sign-off holds it open while the
+       transconductor, mirror and bias are schematics, and the architecture
+       draws the rings alone (a ``tool:`` row in ``signoff/pending``).
    * - ``snr`` (stretch)
      - at least 67 dB at 12 mVrms, model
-     - none
-     - Not built. A stretch row is printed and gates nothing.
+     - 50.5 dB (slow, -20 C)
+     - The front-end noise sets it. A stretch row is printed and gates
+       nothing.
+   * - ``thd_100hz`` (stretch, project row)
+     - under 1% at 240 mVrms and 100 Hz, model
+     - 2.8 %
+     - The pseudo-resistor saturates near 140 pA, and its corner with the
+       input node lies near 100 Hz.
+   * - ``ring_noise`` (stretch, project row)
+     - at most 3.5 uVrms, model
+     - 2.51 to 3.39 uVrms, 3.69 uVrms at fast and 85 C
+     - The architecture's share for the rings. The flicker part is 1.4 to
+       2.4 uVrms of it.
+   * - Frequency trim step (design budget)
+     - at most 3%
+     - 3.29, 3.15 and 3.07 % from code 0 to 3 at typical
+     - Open (``freq_code_sweep``, extracted). The rest-frequency row holds
+       at every corner.
    * - Rest current against supply (design budget)
      - 1% of rest frequency for supply
      - -3.2% and +2.5% of ring current from 1.08 to 1.32 V
@@ -566,30 +646,36 @@ Curves
 ------
 
 ``doc/plot_curves.py`` generates every plot below except the layout, which
-``layout/plot.py`` renders from the GDS.
+``layout/plot.py`` renders from the GDS. The runs behind them are those of
+``make curves`` on commit caddf76, each at typical (tt, 1.2 V, 27 C unless
+the caption says otherwise).
 
 .. figure:: linearity.png
 
    Differential ring frequency against differential input over +-340 mV,
-   from ``linearity`` (extracted ring).
+   from ``linearity`` at gain code 15 (schematic front end, extracted ring):
+   108.8 MHz/V and 0.23 % of span from the line.
 
 .. figure:: rest_frequency_code.png
 
-   Rest frequency against frequency trim code at gain code 7, from
-   ``freq_code_sweep`` (extracted ring).
+   Rest frequency of the P ring against frequency trim code at gain code 7,
+   from ``freq_code_sweep`` (schematic front end, extracted ring): 24.2 to
+   35.4 MHz, 30 MHz near code 7.6.
 
 .. figure:: front_end_noise.png
 
-   Front-end noise density referred to the source, an estimate from
-   ``front_end_noise`` (.noise, schematic).
+   Front-end noise density referred to the differential source at 85 C, an
+   estimate from ``front_end_noise`` (.noise, schematic).
 
 .. figure:: model_spectrum_full_scale.png
 
-   Output spectrum of the model at 240 mVrms differential.
+   Output spectrum of the model at 240 mVrms differential and 1 kHz with
+   every noise source (model bench, typical).
 
 .. figure:: model_spectrum_12mv.png
 
-   Output spectrum of the model at 12 mVrms differential.
+   Output spectrum of the model at 12 mVrms differential and 1 kHz with
+   every noise source (model bench, typical).
 
 .. figure:: ring_layout.png
 

@@ -191,8 +191,9 @@ extracted ring.
   from a sweep of the forced input, and Cin comes from the divider that an ac
   run sees at 100 kHz. Cin is 50 to 53 fF, well under the architecture's
   0.4 pF budget, because the degenerated source follows the gate.
-- The pseudo-resistor conducts about 1.8 nS at rest at typical and saturates
-  near 140 pA beyond about 40 mV, so the input corner lies near 140 Hz.
+- The pseudo-resistor conducts about 2 nS at rest at typical and saturates
+  near 140 pA beyond about 40 mV, so the input corner lies at 153 Hz at
+  typical and 27 C, and at 100 to 247 Hz over the corners.
   Under a full-scale tone the pair rectifies and both inputs move up by 5.5
   to 29 mV of common mode, more at fast. At 1 kHz this costs little (THD
   0.46 to 0.62 %), and at 100 Hz, where the signal meets the corner, THD is

@@ -119,7 +119,7 @@ Second review
        third harmonic at 100 Hz. No run and no model path sees it.
      - serious
      - The pseudo-resistor is a symmetric back-to-back pair. Its simulated
-       current-voltage curve and the 2.4 pF node go into the model, whose THD
+       current-voltage curve and the input node's capacitance go into the model, whose THD
        runs at 100 Hz and 1 kHz until the input level settles.
      - the symmetric pair with a tracking gate is in the bias (a fixed-gate
        pair moved the inputs by -106 mV, this one by 28 mV of common mode);

@@ -27,28 +27,37 @@ the rest frequency and gain of each part.
 
 ## Results
 
-Every figure below comes from one CI run of `make test` on a clean clone of
-commit 8d0992a, which runs `signoff run` on `signoff/osscar.toml` and
-`signoff/ring.toml`. The transistor rows simulate the extracted ring (drawn,
-C-only extraction) with the transconductor, mirror and bias as schematics.
-The logic rows come from the RTL or the routed logic. Where a row holds at
-several corners, temperatures or samples, the range over all of them is
-given. `signoff/pending` lists every row that is not met, with its reason.
+The transistor and logic figures below come from one CI run of `make test`
+on a clean clone of commit e03b023, which runs `signoff run` on
+`signoff/osscar.toml` and `signoff/ring.toml`. The transistor rows simulate
+the extracted ring (drawn, C-only extraction) with the transconductor, mirror
+and bias as schematics. The logic rows come from the RTL or the routed logic.
+The model rows come from `signoff sim` of the model bench at each corner on
+commit caddf76, whose parameters come from block runs of the same schematic
+front end and extracted ring. Where a row holds at several corners,
+temperatures or samples, the range over all of them is given.
+`signoff/pending` lists every row that is not met, with its reason, and
+`doc/datasheet.rst` gives the electrical characteristics and the curves.
 
 | Row | Limit | Result | From |
 |---|---|---|---|
 | Signed code span, typical (channel_typical) | 396 to 484 codes | 438 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 7/7 |
 | Signed code span, every corner (channel) | 330 to 550 codes | 432 to 458 codes, met | `channel` |
-| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.5 to 79.5 uVrms, out of reach | `front_end_noise`, .noise at codes 8/7, -20 and 85 C at each corner |
-| Total noise, A-weighted | at most 7 uVrms | not built | Python model |
+| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.5 to 79.5 uVrms, out of reach | `front_end_noise`, .noise at frequency code 8 and gain code 7, -20 and 85 C at each corner |
+| Total noise, A-weighted at the source | at most 7 uVrms | 39.6 to 76.0 uVrms, out of reach | `model`, -20 and 85 C at each corner: front end 39.5 to 75.9, both rings 2.5 to 3.7, quantization 0.90 to 1.05 uVrms |
 | Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner |
-| Rest frequency on the extracted ring (`signoff/ring.toml`) | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met, held open until the other blocks are drawn | the same bench in `signoff/ring.toml` |
+| Rest frequency on the extracted ring (`signoff/ring.toml`) | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met, held open by signoff while the other blocks are schematics (a `tool:` row in `signoff/pending`) | the same bench in `signoff/ring.toml` |
 | Linearity over +-340 mV | at most 1% of span | 0.23 to 0.30%, met | `linearity`, both rings through the package, gain code 15 |
 | Linearity over five mismatch samples | at most 1% of span | 0.20 to 0.23%, met | `linearity` at typical, fixed seeds |
 | Start-up from enable | at most 2 us | 0.54 to 0.72 us, met | `startup`, codes 0/0 |
 | Test-mode count against transient | at most 0.1% | 0.0001 to 0.012%, met | `test_count`, P ring with the co-simulated quantizer |
 | Power at typical and 1.2 V | at most 700 uW | 686 uW (analog 477, logic 209), met | `power` at frequency code 15, and the routed logic's power report |
-| Model gain against transistors | at most 3% | not built | Python model |
+| Model gain against transistors | at most 3% | 0.02 to 0.91%, met | `model`: model 87.7 to 92.1 MHz/V against a half-channel transient at the same codes |
+| THD at 240 mVrms, 1 kHz (stretch) | under 1% | 0.46 to 0.62%, met | `model`, inputs settled under the tone |
+| A-weighted SNR at 12 mVrms (stretch) | at least 67 dB | 45.4 to 50.5 dB, not met | `model`, every noise source |
+| Quantization noise of both rings (project row) | at most 1.2 uVrms | 0.90 to 1.05 uVrms, met | `model`, bit-exact quantizer, error taken word by word |
+| Ring frequency noise, both rings (stretch, project row) | at most 3.5 uVrms | 2.51 to 3.69 uVrms, not met at fast and 85 C | `model`, one stage's .noise, white and flicker parts apart |
+| THD at 240 mVrms, 100 Hz (stretch, project row) | under 1% | 2.8 to 4.3%, not met | `model`, the pseudo-resistor's curve near its corner |
 | Ring edges from uniform (project row) | at most 0.25 step | 0.126 to 0.207 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz |
 | Offset over five mismatch samples (project row) | -0.6 to 0.6 MHz | -0.245 to 0.174 MHz, met | `linearity` at 0 V, typical, fixed seeds |
 | Tracking loop phase margin (project row) | at least 60 degrees | 98.7 to 105.6 degrees, met | `loop_gain`, Tian's method, codes 8/8 |
@@ -78,6 +87,7 @@ packages are installed by the Makefile into `build/venv`.
 | `make bench BENCH=linearity CORNER=slow` | runs one bench of `signoff/osscar.toml` at one corner |
 | `make layout` | draws the ring (`build/layout/ring.gds`), extracts it with Magic and merges its fingers into the netlist that the benches simulate |
 | `make crossed` | runs each block's shortest benches at four crossed corners (`tests/cases/crossed_corners.toml`), outside CI |
+| `make curves` | runs the benches behind the datasheet's curves at typical, with the trim code sweep of `tests/cases/curves.toml`, and draws the PNGs in `doc/` |
 
 `signoff` is a required tool. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
@@ -101,6 +111,23 @@ transconductor, mirror and bias are still simulated from their schematics.
 cuts each loop in a copy of the signoff netlist and measures it by Tian's
 method.
 
+Four planted faults, each a patch in `tests/faults/` that signoff applies to
+a copy, show that the checks see a designer's slip: the quantizer's coarse
+window (`logic_bench`), the mirror's base device at twice its length
+(`rest_frequency`), the degeneration's base resistor at twice its length
+(`quantization_noise`, through the model), and each shifter's complement gate
+on the wrong ring node in the drawn ring (LVS).
+
+The behavioural model (`osscar/model.py`) runs in its own command bench,
+`model`, at every corner. The bench simulates the blocks at the corner (the
+front end's operating point, a DC sweep of the forced input and its .noise,
+the extracted ring over a current staircase with a gate offset on one stage,
+and one stage's .noise) and the model takes its parameters from those runs
+alone. A half-channel transient at the same codes gives the transistors' own
+gain for the comparison. The long records (full scale at 1 kHz and 100 Hz,
+12 mVrms with every noise source) run on the model, through the quantizer's
+bit-exact model.
+
 ## Repository
 
 | Folder | Contents |
@@ -108,9 +135,9 @@ method.
 | `spice/` | one hand-written subcircuit a block: transconductor, mirror, bias, ring with its level shifters, and the channel parent |
 | `layout/` | the ring's drawing script, its extraction configuration and the finger merge |
 | `rtl/` | the quantizer |
-| `osscar/` | the production trim, the measurements, the testbench netlists and the quantizer's bit-exact model |
+| `osscar/` | the production trim, the measurements and spectra, the testbench netlists, the behavioural model and the quantizer's bit-exact model |
 | `benches/` | the benches that signoff runs: decks, their posts, the trimmed command benches and the shared bench parts |
 | `flow/` | the OpenROAD flow's configuration for the quantizer |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the trim and the model; planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the recorded attempts on unmet rows and the CPU time of each bench |
+| `doc/` | datasheet and its curves (`doc/plot_curves.py`), design review, design notes, the recorded attempts on unmet rows and the CPU time of each bench |
