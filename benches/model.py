@@ -83,7 +83,7 @@ def with_gate_offsets(netlist, offsets):
 
 
 def stage_lines(netlist):
-    """The stage's two device lines, renamed, for the stage noise deck."""
+    """The stage's two device lines, split into words, for the stage noise deck."""
     lines = netlist.splitlines()
     pmos, nmos = stage_devices(netlist)
     return lines[pmos].split(), lines[nmos].split()
@@ -381,6 +381,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (NetlistError, spice.SimulationError, measure.MeasureError) as error:
+    except (NetlistError, model.ModelError, spice.SimulationError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

@@ -227,6 +227,11 @@ extracted ring.
   the unquantized count over the same capture interval (latency two clk
   edges, as in the RTL), so the error is taken apart exactly. It gives 0.90
   to 1.05 uVrms against the 1.2 uV share.
+- Both halves take the P half's figures, so the model holds no mismatch
+  (``linearity_mismatch`` and ``offset_mismatch`` cover it on transistors).
+  The bench runs at the codes that the production trim picks at each process
+  rather than searching again, because a search would cost three
+  half-channel runs at each of the nine corner and temperature runs.
 - The model's gain lies within 0.02 to 0.91 % of the transistors' at every
   corner and temperature. The total noise is 39.6 to 76.0 uVrms, all but a
   few uV of it the front end, and the A-weighted SNR at 12 mVrms is 45.4 to
