@@ -16,9 +16,9 @@ from osscar import channel, measure, model, spice, trim
 CODES = {"tt": (7, 7), "ss": (12, 12), "ff": (3, 3)}
 
 RING_REST = 0.45  # ring supply guess for the first operating point
-INPUT_SPAN = 0.30  # volts each way of the input's DC level in the sweep
+INPUT_POINTS = 301  # 0.3 V each way of the input's DC level
 INPUT_STEP = 2e-3
-DRAIN_VOLTS = np.round(np.arange(0.20, 0.751, 0.05), 3)
+DRAIN_VOLTS = np.round(0.20 + 0.05 * np.arange(12), 3)
 
 # RING STAIRCASE
 # Multiples of the rest current, from the full-scale trough to past the peak, each
@@ -136,13 +136,21 @@ def operating_point_deck(freq_code, gain_code):
     ])
 
 
-def sweep_deck(freq_code, gain_code, input_rest):
-    low, high = input_rest - INPUT_SPAN, input_rest + INPUT_SPAN
+def input_grid(input_rest):
+    """The swept input levels, centred on the 2 mV step nearest the input's DC level."""
+    centre = round(input_rest / INPUT_STEP) * INPUT_STEP
+    return np.round(centre + INPUT_STEP * (np.arange(INPUT_POINTS) - INPUT_POINTS // 2), 9)
+
+
+def sweep_deck(freq_code, gain_code, inputs):
+    # Each stop lies half a step past the last level, so that rounding in the
+    # sweep can neither add a level nor drop one.
+    drain_step = DRAIN_VOLTS[1] - DRAIN_VOLTS[0]
     return "\n".join([
         front_end(freq_code, gain_code, forced=True),
         ".control",
-        f"dc vforce {low:.6g} {high:.6g} {INPUT_STEP:.6g} vring_p {DRAIN_VOLTS[0]:.6g} "
-        f"{DRAIN_VOLTS[-1]:.6g} 0.05",
+        f"dc vforce {inputs[0]:.9g} {inputs[-1] + INPUT_STEP / 2:.9g} {INPUT_STEP:.9g} "
+        f"vring_p {DRAIN_VOLTS[0]:.9g} {DRAIN_VOLTS[-1] + drain_step / 2:.9g} {drain_step:.9g}",
         "let node_current = -i(vforce)",
         "wrdata sweep.txt i(vring_p) node_current",
         ".endc",
@@ -266,14 +274,11 @@ def run_front_end(corner, freq_code, gain_code):
     for key in ("input_rest_v", "vcm_v", "rest_current_ua", "divider"):
         if key not in point:
             raise spice.SimulationError(f"model_point printed no {key}")
-    deck = sweep_deck(freq_code, gain_code, point["input_rest_v"])
-    spice.run(corner, "model_sweep", deck, files=["sweep.txt"])
+    inputs = input_grid(point["input_rest_v"])
+    spice.run(corner, "model_sweep", sweep_deck(freq_code, gain_code, inputs), files=["sweep.txt"])
     data = np.loadtxt(corner.folder / "sweep.txt", ndmin=2)
     if data.shape[1] != 4:
         raise spice.SimulationError("sweep.txt must hold four columns")
-    inputs = np.round(np.arange(point["input_rest_v"] - INPUT_SPAN,
-                                point["input_rest_v"] + INPUT_SPAN + INPUT_STEP / 2,
-                                INPUT_STEP), 9)
     if data.shape[0] != inputs.size * DRAIN_VOLTS.size:
         raise spice.SimulationError(f"sweep.txt holds {data.shape[0]} points, "
                                     f"expected {inputs.size * DRAIN_VOLTS.size}")

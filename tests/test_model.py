@@ -219,3 +219,19 @@ def test_quantization_error_refuses_words_before_the_record():
     edges, words = model.quantize(phase_p, phase_n)
     with pytest.raises(ModelError):
         model.quantization_error(edges - edges[0], words, phase_p, phase_n)
+
+
+def test_input_grid_is_centred_and_uniform_whatever_the_level():
+    for level in (0.543539, 0.758913, 0.3393, 0.5):
+        grid = bench.input_grid(level)
+        assert grid.size == bench.INPUT_POINTS
+        assert abs(grid[bench.INPUT_POINTS // 2] - level) <= bench.INPUT_STEP / 2
+        assert np.allclose(np.diff(grid), bench.INPUT_STEP, rtol=1e-9)
+
+
+def test_sweep_stops_half_a_step_past_the_last_level():
+    grid = bench.input_grid(0.758913)
+    line = next(row for row in bench.sweep_deck(3, 3, grid).splitlines() if row.startswith("dc "))
+    words = line.split()
+    assert float(words[3]) == pytest.approx(grid[-1] + bench.INPUT_STEP / 2)
+    assert float(words[7]) == pytest.approx(bench.DRAIN_VOLTS[-1] + 0.025)
