@@ -470,7 +470,7 @@ Model figures
 ~~~~~~~~~~~~~
 
 The model's figures come from ``signoff sim`` of the model bench at each
-corner on commit caddf76, at -20 and 85 C as well as each corner's own
+corner on commit 34afe36, at -20 and 85 C as well as each corner's own
 temperature. The model takes its parameters from block runs of the schematic
 front end and the extracted ring at the same corner, and its trim codes are
 those that the production trim picks at each process (7/7, 12/12, 3/3).
@@ -505,8 +505,8 @@ those that the production trim picks at each process (7/7, 12/12, 3/3).
      - architecture's share 3.5
    * - Quantization noise of both rings
      - 0.90
-     - 1.00
-     - 1.05
+     - 0.98
+     - 1.13
      - uVrms
      - at most 1.2 (project row)
    * - Oscillator gain at the source, per input

@@ -182,9 +182,9 @@ Model
 The model (``osscar/model.py``) takes every parameter from block runs that
 its bench (``benches/model.py``) makes at the corner, and compares its
 oscillator gain with a half-channel transient in the same bench. The figures
-below come from ``signoff sim`` of the model bench at each corner, both ends
-of the temperature range included, on the schematic front end and the
-extracted ring.
+below come from ``signoff sim`` of the model bench at each corner on commit
+34afe36, both ends of the temperature range included, on the schematic front
+end and the extracted ring.
 
 - The input node follows (Cs + Cin) dv/dt = Cs ds/dt - i(v), where i(v) is
   the DC current into the pseudo-resistor, the gate and the settle switches
@@ -226,7 +226,9 @@ extracted ring.
   The record now carries every noise source, and each word is compared with
   the unquantized count over the same capture interval (latency two clk
   edges, as in the RTL), so the error is taken apart exactly. It gives 0.90
-  to 1.05 uVrms against the 1.2 uV share.
+  to 1.13 uVrms against the 1.2 uV share. Without enough dither the error
+  still keeps some pattern, so the figure moves by several percent with the
+  rest frequency and the sweep's grid.
 - Both halves take the P half's figures, so the model holds no mismatch
   (``linearity_mismatch`` and ``offset_mismatch`` cover it on transistors).
   The bench runs at the codes that the production trim picks at each process
@@ -236,6 +238,13 @@ extracted ring.
   corner and temperature. The total noise is 39.6 to 76.0 uVrms, all but a
   few uV of it the front end, and the A-weighted SNR at 12 mVrms is 45.4 to
   50.5 dB against the 67 dB stretch row.
+- The input sweep first ran from 0.3 V below to 0.3 V above the input's DC
+  level in 2 mV steps, and the bench expected 301 levels. With the planted
+  degeneration fault at fast the level fell where rounding in ngspice's sweep
+  dropped the last one (3600 points against 3612), so that run gave no value
+  and the fault's catch could not be counted. The grid is now centred on the
+  2 mV step nearest the DC level, and each sweep's stop lies half a step past
+  its last level.
 - ngspice read ``wrdata sweep.txt i(vring_p) -i(vforce)`` as one difference
   and wrote a single column, and the second ``noise`` in one control block
   makes plots noise3 and noise4, not noise2. The sweep now names a vector

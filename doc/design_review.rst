@@ -52,7 +52,7 @@ First review
      - About 120 uA a ring, a ring budget of 3.5 uV and 1.2 uV of
        quantization noise for both rings.
      - ``power`` in CI; the model bench prints both budgets at every corner:
-       ``quantization_noise`` (project row, 0.90 to 1.05 uV) and
+       ``quantization_noise`` (project row, 0.90 to 1.13 uV) and
        ``ring_noise`` (stretch, 2.5 to 3.7 uV, over 3.5 uV at fast and 85 C)
    * - R5
      - x_p - x_n gives a negative word for a positive input.

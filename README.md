@@ -33,7 +33,7 @@ on a clean clone of commit e03b023, which runs `signoff run` on
 the extracted ring (drawn, C-only extraction) with the transconductor, mirror
 and bias as schematics. The logic rows come from the RTL or the routed logic.
 The model rows come from `signoff sim` of the model bench at each corner on
-commit caddf76, whose parameters come from block runs of the same schematic
+commit 34afe36, whose parameters come from block runs of the same schematic
 front end and extracted ring. Where a row holds at several corners,
 temperatures or samples, the range over all of them is given.
 `signoff/pending` lists every row that is not met, with its reason, and
@@ -44,7 +44,7 @@ temperatures or samples, the range over all of them is given.
 | Signed code span, typical (channel_typical) | 396 to 484 codes | 438 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 7/7 |
 | Signed code span, every corner (channel) | 330 to 550 codes | 432 to 458 codes, met | `channel` |
 | Front-end noise, A-weighted at the source | at most 5 uVrms | 37.5 to 79.5 uVrms, out of reach | `front_end_noise`, .noise at frequency code 8 and gain code 7, -20 and 85 C at each corner |
-| Total noise, A-weighted at the source | at most 7 uVrms | 39.6 to 76.0 uVrms, out of reach | `model`, -20 and 85 C at each corner: front end 39.5 to 75.9, both rings 2.5 to 3.7, quantization 0.90 to 1.05 uVrms |
+| Total noise, A-weighted at the source | at most 7 uVrms | 39.6 to 76.0 uVrms, out of reach | `model`, -20 and 85 C at each corner: front end 39.5 to 75.9, both rings 2.5 to 3.7, quantization 0.90 to 1.13 uVrms |
 | Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner |
 | Rest frequency on the extracted ring (`signoff/ring.toml`) | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met, held open by signoff while the other blocks are schematics (a `tool:` row in `signoff/pending`) | the same bench in `signoff/ring.toml` |
 | Linearity over +-340 mV | at most 1% of span | 0.23 to 0.30%, met | `linearity`, both rings through the package, gain code 15 |
@@ -55,7 +55,7 @@ temperatures or samples, the range over all of them is given.
 | Model gain against transistors | at most 3% | 0.02 to 0.91%, met | `model`: model 87.7 to 92.1 MHz/V against a half-channel transient at the same codes |
 | THD at 240 mVrms, 1 kHz (stretch) | under 1% | 0.46 to 0.62%, met | `model`, inputs settled under the tone |
 | A-weighted SNR at 12 mVrms (stretch) | at least 67 dB | 45.4 to 50.5 dB, not met | `model`, every noise source |
-| Quantization noise of both rings (project row) | at most 1.2 uVrms | 0.90 to 1.05 uVrms, met | `model`, bit-exact quantizer, error taken word by word |
+| Quantization noise of both rings (project row) | at most 1.2 uVrms | 0.90 to 1.13 uVrms, met | `model`, bit-exact quantizer, error taken word by word |
 | Ring frequency noise, both rings (stretch, project row) | at most 3.5 uVrms | 2.51 to 3.69 uVrms, not met at fast and 85 C | `model`, one stage's .noise, white and flicker parts apart |
 | THD at 240 mVrms, 100 Hz (stretch, project row) | under 1% | 2.8 to 4.3%, not met | `model`, the pseudo-resistor's curve near its corner |
 | Ring edges from uniform (project row) | at most 0.25 step | 0.126 to 0.207 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz |
