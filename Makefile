@@ -18,6 +18,7 @@ all: venv rtl flow channel
 # PYTHON
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
+	@echo "== Python environment in $(VENV)"
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
@@ -29,27 +30,42 @@ rtl:
 # routed quantizer and its power report
 flow: build/flow/power.txt
 build/flow/power.txt: rtl/quantizer.sv $(wildcard flow/*) benches/flow.py benches/logic_bench.py
+	@echo "== routing the quantizer with the OpenROAD flow (about 5 minutes)"
 	$(PYTHON) benches/flow.py --build
 
 # LAYOUT
-# The drawn ring, then Magic's extraction with its fingers merged, which the ring's
-# benches simulate.
+# Each drawn block, then Magic's extraction with its fingers merged, which the
+# benches simulate. gds redraws every block, so a patched script always takes effect.
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard $(addprefix layout/,$(addsuffix .py,ring transconductor mirror bias))))
+GDS := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/layout/%_extracted.spice)
+
 .PHONY: gds layout
 gds: venv
-	$(PYTHON) layout/ring.py
+	@for block in $(BLOCKS); do echo "== drawing $$block"; $(PYTHON) layout/$$block.py || exit 1; done
 
-layout: gds
-	signoff extract layout/extract.toml ring
-	$(PYTHON) layout/merge_fingers.py build/extracted/ring.spice build/layout/ring_extracted.spice
+layout: $(EXTRACTED)
+
+.SECONDARY: $(GDS)
+
+build/layout/%.gds: layout/%.py layout/draw.py | venv
+	@echo "== drawing $*"
+	$(PYTHON) layout/$*.py
+
+build/layout/%_extracted.spice: build/layout/%.gds spice/%.sp layout/merge_fingers.py layout/extract.toml
+	@echo "== extracting $* with Magic and merging its fingers"
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # TRANSISTOR BENCHES
 # One bench at one corner, while designing.
 BENCH ?= channel
 CORNER ?= typical
-channel: venv rtl
+channel: venv rtl layout
+	@echo "== whole channel at typical (about 30 minutes)"
 	signoff sim signoff/osscar.toml channel --corner typical
 
-bench: venv rtl
+bench: venv rtl layout
 	signoff sim signoff/osscar.toml $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF

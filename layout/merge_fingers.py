@@ -12,6 +12,7 @@ from pathlib import Path
 # capacitance to it once whatever its ng, and ng fingers would drop all but one.
 
 TRANSISTOR = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", re.IGNORECASE)
+RESISTOR = re.compile(r"^x\S*\s+\S+\s+\S+\s+\S+\s+(rppd|rhigh|rsil)\s+(.*)$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^c\S*\s+\S+\s+\S+\s+\S+$", re.IGNORECASE)
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -71,6 +72,13 @@ def merge(text):
             for name, value in values.items():
                 if name not in SUMMED + ("l", "ng", "m"):
                     group["extra"][name] = value
+            continue
+        match = RESISTOR.match(stripped)
+        if match:
+            # Resistor segments stay as drawn: series segments carry no model overhead.
+            values = parameters(match.group(2))
+            number(values["w"]), number(values["l"])
+            kept.append(line)
             continue
         if stripped.lower().startswith("x"):
             raise NetlistError(f"unexpected instance: {stripped}")

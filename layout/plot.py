@@ -9,9 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Draw doc/ring_layout.png, a picture generated from the ring's GDS.")
+        description="Draw a PNG of a drawn block, a picture generated from its GDS.")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/layout/ring.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/ring_layout.png")
+    parser.add_argument("--size", type=int, nargs=2, default=(2400, 600), metavar=("WIDTH", "HEIGHT"),
+                        help="picture size in pixels")
     args = parser.parse_args()
     if not args.gds.is_file():
         raise SystemExit(f"{args.gds} is missing: run make layout first")
@@ -23,7 +25,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     # generated picture, committed beside the layout notes
-    view.save_image(str(args.out), 2400, 600)
+    view.save_image(str(args.out), *args.size)
 
 
 if __name__ == "__main__":

@@ -1,31 +1,10 @@
 import argparse
 from pathlib import Path
 
-import klayout.db as db
+from draw import (CONT, END_STRIP, INNER_STRIP, TRACK, Drawing, Mos, gate_stack, riser,
+                  tap_column, tap_strip)
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# LAYERS (GDS number, datatype)
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
-    "Metal4.text": (50, 25),
-}
-
-# RULES (um)
-CONT = 0.16
-CONT_PITCH = 0.36               # 0.2 space, legal in any array
-END_STRIP = 0.34                # Cnt.c 0.07 + contact + Cnt.f 0.11
-INNER_STRIP = 0.38
-NARROW_PAD = 0.30               # contact landing on a device under 0.3 um wide
-NARROW_STRIP = 0.38             # pad starts 0.08 from the gate (Gat.d)
-ENDCAP = 0.20
-VIA = 0.19
-STUB = 0.26                     # Metal1 over a contact or Via1
-TRACK = 0.30                    # Metal2 to Metal4 tracks
 
 # FLOORPLAN (um)
 PITCH = 16.0                    # one ring stage and its shifter
@@ -57,156 +36,6 @@ LEFT = -4.6                     # enable inverter left of the first slot
 
 # Shifter tracks, lowest first
 TRACKS = ["off", "next", "this", "set", "reset", "reset_inverse", "phase"]
-
-
-def grid(value):
-    """Database units (1 nm) of a coordinate, which must lie on the 5 nm grid."""
-    nm = round(value * 1000)
-    if abs(value * 1000 - nm) > 1e-6 or nm % 5:
-        raise ValueError(f"{value} um is off the 5 nm grid")
-    return nm
-
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        left, right = sorted((grid(x1), grid(x2)))
-        bottom, top = sorted((grid(y1), grid(y2)))
-        if left == right or bottom == top:
-            raise ValueError(f"empty {layer} box at {x1}, {y1}")
-        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer + ".text"]).insert(
-            db.Text(text, db.Trans(grid(x), grid(y))))
-
-    def pin(self, layer, text, x1, y1, x2, y2):
-        self.box(layer + ".pin", x1, y1, x2, y2)
-        self.label(layer, text, (x1 + x2) / 2, (y1 + y2) / 2)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def contacts(self, x, y1, y2):
-        """A column of contacts in the strip centred on x, between y1 and y2."""
-        count = int((y2 - y1 - 2 * 0.07 - CONT) / CONT_PITCH + 1e-9) + 1
-        span = (count - 1) * CONT_PITCH + CONT
-        start = snap_down((y1 + y2 - span) / 2)
-        for k in range(count):
-            bottom = start + k * CONT_PITCH
-            self.box("Cont", x - CONT / 2, bottom, x + CONT / 2, bottom + CONT)
-        return start - 0.05, start + span + 0.05
-
-    def contact_row(self, y, x1, x2):
-        """A row of contacts along a poly bar centred on y."""
-        count = int((x2 - x1 - 2 * 0.07 - CONT) / CONT_PITCH + 1e-9) + 1
-        span = (count - 1) * CONT_PITCH + CONT
-        start = snap_down((x1 + x2 - span) / 2)
-        for k in range(count):
-            left = start + k * CONT_PITCH
-            self.box("Cont", left, y - CONT / 2, left + CONT, y + CONT / 2)
-        return start - 0.05, start + span + 0.05
-
-    def stub(self, x, y1, y2):
-        self.box("Metal1", x - STUB / 2, y1, x + STUB / 2, y2)
-
-    def via(self, layer, x, y):
-        self.square(layer, x, y, VIA)
-
-    def write(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-
-
-def snap_down(value):
-    return int(value * 200 + 1e-6) / 200
-
-
-class Mos:
-    """One MOS with vertical gates; x0 is the left Activ edge, y0 the channel's lower edge.
-
-    face is +1 when the gate is taken out above the device and -1 below. Devices
-    narrower than a contact get an Activ pad at each contact (a dog bone).
-    """
-
-    def __init__(self, drawing, x0, y0, w, l, fingers, pmos, face, own_implant=True):
-        self.w, self.l, self.face = w, l, face
-        narrow = w < NARROW_PAD - 1e-9
-        if narrow and fingers != 1:
-            raise ValueError("a narrow device has one finger")
-        self.strips = []
-        self.gates = []
-        x = x0
-        if narrow:
-            centre = y0 + w / 2
-            self.low, self.high = centre - NARROW_PAD / 2, centre + NARROW_PAD / 2
-            drawing.box("Activ", x, self.low, x + NARROW_PAD, self.high)
-            self.strips.append(x + 0.15)
-            gate = x + NARROW_STRIP
-            self.gates.append(gate)
-            right = gate + l + NARROW_STRIP
-            drawing.box("Activ", x + NARROW_PAD - 0.01, y0, right - NARROW_PAD + 0.01, y0 + w)
-            drawing.box("Activ", right - NARROW_PAD, self.low, right, self.high)
-            self.strips.append(right - 0.15)
-            contact_low = centre - CONT / 2
-            for strip in self.strips:
-                drawing.box("Cont", strip - CONT / 2, contact_low, strip + CONT / 2,
-                            contact_low + CONT)
-            self.metal = (contact_low - 0.05, contact_low + CONT + 0.05)
-        else:
-            self.low, self.high = y0, y0 + w
-            self.strips.append(x + 0.15)
-            x += END_STRIP
-            for finger in range(fingers):
-                self.gates.append(x)
-                x += l
-                last = finger == fingers - 1
-                self.strips.append(x + 0.19)
-                x += END_STRIP if last else INNER_STRIP
-            right = x
-            drawing.box("Activ", x0, y0, right, y0 + w)
-            for strip in self.strips:
-                self.metal = drawing.contacts(strip, y0, y0 + w)
-        for strip in self.strips:
-            drawing.stub(strip, *self.metal)
-        self.left, self.right = x0, right
-        far = (self.low - ENDCAP) if face > 0 else (self.high + ENDCAP)
-        self.edge = self.high if face > 0 else self.low
-        self.far = far
-        self.drawing = drawing
-        if pmos and own_implant:
-            drawing.box("pSD", x0 - 0.18, self.low - 0.3, right + 0.18, self.high + 0.3)
-
-    def gate_pad(self, x):
-        """Poly bar joining the fingers, with one contact at x; returns its centre."""
-        near = self.edge + 0.22 * self.face
-        bar = (near, near + 0.30 * self.face)
-        centre = (bar[0] + bar[1]) / 2
-        for gate in self.gates:
-            self.drawing.box("GatPoly", gate, self.far, gate + self.l, bar[1])
-        self.drawing.box("GatPoly", min(x - 0.15, self.gates[0]), bar[0],
-                         max(x + 0.15, self.gates[-1] + self.l), bar[1])
-        self.drawing.box("Cont", x - CONT / 2, centre - CONT / 2, x + CONT / 2, centre + CONT / 2)
-        self.drawing.box("Metal1", x - 0.15, centre - 0.17, x + 0.15, centre + 0.17)
-        return centre
-
-    def gate_bar(self):
-        """Poly bar over the whole device with a row of contacts; returns its centre."""
-        near = self.edge + 0.25 * self.face
-        bar = (near, near + 0.36 * self.face)
-        centre = (bar[0] + bar[1]) / 2
-        for gate in self.gates:
-            self.drawing.box("GatPoly", gate, self.far, gate + self.l, bar[1])
-        first, last = self.gates[0], self.gates[-1] + self.l
-        self.drawing.box("GatPoly", first, bar[0], last, bar[1])
-        left, right = self.drawing.contact_row(centre, first, last)
-        self.drawing.box("Metal1", left, centre - 0.15, right, centre + 0.15)
-        return centre
 
 
 def node_tracks():
@@ -281,12 +110,6 @@ def draw_ring_stage(d, x):
     return gate_strap, drain_strap
 
 
-def gate_stack(d, x, y):
-    d.via("Via1", x, y)
-    d.square("Metal2", x, y, 0.4)
-    d.via("Via2", x, y)
-
-
 def draw_taps(d):
     right = len(ORDER) * PITCH
 
@@ -316,22 +139,6 @@ def draw_taps(d):
         d.box("Metal2", x - 0.13, MIDDLE_TAP[0], x + 0.13, SHIFTER_TAP[1])
         d.via("Via1", x, sum(MIDDLE_TAP) / 2)
         d.via("Via1", x, sum(SHIFTER_TAP) / 2)
-
-
-def tap_strip(d, x1, y1, x2, y2, ptap):
-    d.box("Activ", x1, y1, x2, y2)
-    d.box("Metal1", x1, y1, x2, y2)
-    if ptap:
-        d.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    d.contact_row((y1 + y2) / 2, x1, x2)
-
-
-def tap_column(d, x, y1, y2, ptap):
-    d.box("Activ", x - 0.18, y1 - 0.01, x + 0.18, y2 + 0.01)
-    d.box("Metal1", x - 0.18, y1, x + 0.18, y2)
-    if ptap:
-        d.box("pSD", x - 0.21, y1, x + 0.21, y2)
-    d.contacts(x, y1 + 0.1, y2 - 0.1)
 
 
 def draw_shifter(d, x, stage, gate_strap, drain_strap):
@@ -441,13 +248,6 @@ def draw_enable(d):
     d.box("Metal2", LEFT, y_en - TRACK / 2, pull_up.strips[0] + 0.2, y_en + TRACK / 2)
     d.pin("Metal2", "en", LEFT, y_en - TRACK / 2, LEFT + 0.6, y_en + TRACK / 2)
     return drains
-
-
-def riser(d, x, y, track_y, via=True):
-    """Metal1 from a terminal at height y to a Metal2 track, with its via."""
-    d.stub(x, min(y, track_y - 0.15), max(y, track_y + 0.15))
-    if via:
-        d.via("Via1", x, track_y)
 
 
 def draw(name="ring"):

@@ -50,8 +50,16 @@ def test_the_order_of_the_fingers_does_not_matter():
     assert parameters(instances(forward)[0]) == parameters(instances(backward)[0])
 
 
+def test_resistor_segments_are_kept_as_drawn():
+    segment = "X5 a c vdd rppd w=2u l=4.5u\n"
+    merged = merge_fingers.merge(HEADER + FINGER_A + segment + segment.replace("X5", "X6") + ".ends cell\n")
+    assert merged.count(" rppd w=2u l=4.5u") == 2
+
+
 @pytest.mark.parametrize("line", [
     "X2 a b c vss sg13_lv_nmos w=2u l=oops\n",
+    "X2 a b vdd rppd w=2u l=huge\n",
+    "X2 a b vdd rppd w=2u\n",
     "X2 a b c vss sg13_lv_nmos w=2u\n",
     "X2 a b c vss sg13_lv_nmos w=2u l=0.5u ng=2\n",
     "X2 a b other_cell\n",
