@@ -55,7 +55,7 @@ build/layout/%.gds: layout/%.py layout/draw.py | venv
 build/layout/%_extracted.spice: build/layout/%.gds spice/%.sp layout/merge_fingers.py layout/extract.toml
 	@echo "== extracting $* with Magic and merging its fingers"
 	signoff extract layout/extract.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ --schematic spice/$*.sp
 
 # TRANSISTOR BENCHES
 # One bench at one corner, while designing.

@@ -15,6 +15,7 @@ TRANSISTOR = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(
 RESISTOR = re.compile(r"^x\S*\s+\S+\s+\S+\s+\S+\s+(rppd|rhigh|rsil)\s+(.*)$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^c\S*\s+\S+\s+\S+\s+\S+$", re.IGNORECASE)
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+SCHEMATIC_DEVICE = re.compile(r"^(x\S*)\s+(.*?)\s+(sg13_\w+|rppd|rhigh|rsil)\s+(.*)$", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SUMMED = ("w", "as", "ad", "ps", "pd")
 
@@ -43,8 +44,59 @@ def parameters(text):
     return values
 
 
-def merge(text):
-    """The netlist text with parallel fingers merged; capacitors and other lines kept."""
+def _key(model, nets, width, length):
+    """What an extracted group and a schematic device must share to be the same device.
+
+    nets is (gate, bulk, diffusion, diffusion) for a MOS and (end, end, body) for a
+    resistor; the two diffusions or ends may come either way round.
+    """
+    if len(nets) == 4:
+        gate, bulk, first, second = nets
+        nets = (gate, bulk) + tuple(sorted((first, second)))
+    else:
+        first, second, body = nets
+        nets = tuple(sorted((first, second))) + (body,)
+    return (model.lower(), nets, round(width * 1e9), round(length * 1e9))
+
+
+def schematic_names(text):
+    """Instance names of a schematic's devices by their key, ambiguous keys left out."""
+    names = {}
+    for line in text.splitlines():
+        match = SCHEMATIC_DEVICE.match(line.strip())
+        if not match:
+            continue
+        name, nets, model, rest = match.groups()
+        nets = nets.split()
+        values = parameters(rest.split("$")[0])
+        width = number(values["w"]) * number(values.get("m", "1"))
+        if len(nets) == 4:
+            drain, gate, source, bulk = nets
+            key = _key(model, (gate, bulk, drain, source), width, number(values["l"]))
+        elif len(nets) == 3:
+            key = _key(model, tuple(nets), width, number(values["l"]))
+        else:
+            raise NetlistError(f"a schematic device with {len(nets)} nets: {line.strip()}")
+        names.setdefault(key, []).append(name)
+    return {key: found[0] for key, found in names.items() if len(found) == 1}
+
+
+def merge(text, names=None):
+    """The netlist text with parallel fingers merged; capacitors and other lines kept.
+
+    names maps a device key to its schematic instance name (schematic_names), so
+    that a merged group keeps the name that benches read noise and probes by.
+    """
+    names = names or {}
+    used = set()
+
+    def named(key, fallback):
+        name = names.get(key)
+        if name is None or name in used:
+            return fallback
+        used.add(name)
+        return name
+
     groups = {}
     kept = []
     for line in text.splitlines():
@@ -76,9 +128,11 @@ def merge(text):
         match = RESISTOR.match(stripped)
         if match:
             # Resistor segments stay as drawn: series segments carry no model overhead.
+            words = stripped.split()
             values = parameters(match.group(2))
-            number(values["w"]), number(values["l"])
-            kept.append(line)
+            key = _key(words[4], tuple(words[1:4]), number(values["w"]) * number(values.get("m", "1")),
+                       number(values["l"]))
+            kept.append(" ".join([named(key, f"Xres{len(kept)}")] + words[1:]))
             continue
         if stripped.lower().startswith("x"):
             raise NetlistError(f"unexpected instance: {stripped}")
@@ -98,7 +152,9 @@ def merge(text):
             count = group["m"]
             mean = {name: group[name] / count for name in ("as", "ad", "ps", "pd")}
             extra = " ".join(f"{name}={value}" for name, value in group["extra"].items())
-            lines.append(f"X{index} {low} {gate} {high} {bulk} {model} w={group['w']} l={group['l']} "
+            key = _key(model, (gate, bulk, low, high), number(group["w"]) * count, number(group["l"]))
+            lines.append(f"{named(key, f'X{index}')} {low} {gate} {high} {bulk} {model} "
+                         f"w={group['w']} l={group['l']} "
                          f"m={count} as={mean['as']:.6g} ad={mean['ad']:.6g} "
                          f"ps={mean['ps']:.6g} pd={mean['pd']:.6g} {extra}".rstrip())
         else:
@@ -110,9 +166,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
+    parser.add_argument("--schematic", type=Path,
+                        help="the block's schematic, whose instance names the merged devices take")
     arguments = parser.parse_args(argv)
     try:
-        text = merge(arguments.extracted.read_text())
+        names = schematic_names(arguments.schematic.read_text()) if arguments.schematic else None
+        text = merge(arguments.extracted.read_text(), names)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ FINGER_B = "X1 c b a vss sg13_lv_nmos ad=3p pd=8u as=4p ps=10u w=2u l=0.5u pre_l
 
 
 def instances(text):
-    return [line.split() for line in text.splitlines() if line.startswith("X")]
+    return [line.split() for line in text.splitlines() if line[:1] in ("X", "x")]
 
 
 def parameters(words):
@@ -80,3 +80,31 @@ def test_a_netlist_without_transistors_fails():
 def test_a_missing_file_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+SCHEMATIC = """.subckt cell a b c vdd vss
+xpair a b c vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1p ad=1p ps=4u pd=4u $ two fingers
+xother c vdd a vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=4u pd=4u
+xload a c vdd rppd w=2u l=4.5u $ degeneration
+.ends cell
+"""
+
+
+def test_merged_devices_take_the_schematic_names():
+    names = merge_fingers.schematic_names(SCHEMATIC)
+    segment = "X5 c a vdd rppd w=2u l=4.5u\n"
+    merged = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + segment + ".ends cell\n", names)
+    assert [words[0] for words in instances(merged)] == ["xpair", "xload"]
+
+
+def test_a_device_that_matches_no_schematic_device_keeps_a_number():
+    names = merge_fingers.schematic_names(SCHEMATIC.replace("w=4u", "w=6u"))
+    merged = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + ".ends cell\n", names)
+    assert instances(merged)[0][0].startswith("X")
+
+
+def test_two_schematic_devices_alike_name_neither():
+    twin = SCHEMATIC.replace("xother c vdd a", "xtwin a b c vss sg13_lv_nmos w=4u l=0.5u ng=2\nxother c vdd a")
+    names = merge_fingers.schematic_names(twin)
+    merged = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + ".ends cell\n", names)
+    assert instances(merged)[0][0].startswith("X")
