@@ -1,19 +1,12 @@
 """Behavioural model of the channel, with its parameters from block runs at the corner."""
 
 import dataclasses
-import os
 import re
 import sys
 
 import numpy as np
 
 from osscar import channel, measure, model, spice, trim
-
-# TRIM CODES
-# The codes that the production trim picks at each process (rest_frequency bench in CI:
-# 7/7 at tt, 12/12 at ss, 3/3 at ff), so the model describes a trimmed part. A search
-# here would cost three half-channel runs at every corner and temperature.
-CODES = {"tt": (7, 7), "ss": (12, 12), "ff": (3, 3)}
 
 RING_REST = 0.45  # ring supply guess for the first operating point
 INPUT_POINTS = 301  # 0.3 V each way of the input's DC level
@@ -193,14 +186,9 @@ def ring_deck(levels):
         "vsense feed supply 0",
         "cw_supply supply 0 20f",
         "xring supply " + channel.bus("phase", channel.PHASES) + " shift_vdd shift_vdd 0 ring",
-        ".subckt quantizer_input in vdd vss",
-        "xp out in vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u",
-        "xn out in vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u",
-        "cin in vss 5f",
-        ".ends",
-        "\n".join(f"xload{index} phase{index} load_vdd 0 quantizer_input"
+        ".include parts.sp",
+        "\n".join(f"xload{index} phase{index} load_vdd 0 capture_load"
                   for index in range(channel.PHASES)),
-        ".option method=trap reltol=1e-3",
         ".save v(phase0) v(supply) i(vsense)",
         ".control",
         "set num_threads=1",
@@ -356,12 +344,12 @@ def run_gain(corner, freq_code, gain_code):
 
 def main():
     corner = spice.Corner.from_environment()
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in CODES:
-        raise spice.SimulationError(f"no trim codes for process {process!r}")
-    freq_code, gain_code = CODES[process]
     corner.folder.mkdir(parents=True, exist_ok=True)
     channel.parts(corner.folder)
+
+    # a trimmed part, with the codes that the production trim picks at this process
+    codes = trim.search(corner)
+    freq_code, gain_code = codes.freq, codes.gain
 
     point, transconductor, node = run_front_end(corner, freq_code, gain_code)
     ring, sensitivity, rest = run_ring(corner, point["rest_current_ua"] * 1e-6)
@@ -374,8 +362,6 @@ def main():
                                   noise_freq, noise_density)
     figures = model.report(channel_model, transistor_gain, gain_input, trim.GAIN_LEVEL,
                            corner.folder)
-    print(f"freq_code = {freq_code}")
-    print(f"gain_code = {gain_code}")
     print(f"ring_alone_mhz = {rest[0] / 1e6:.6g}")
     print(f"ring_volts = {rest[1]:.6g}")
     print(f"pmos_sensitivity_mhz_per_v = {sensitivity.pmos / 1e6:.6g}")

@@ -7,18 +7,21 @@ from benches.flow import reported_power
 from osscar import measure, spice
 
 REFERENCE_CURRENT = 5e-6  # into iref, drawn from vdd on the chip
-REST = 0.1e-6  # after settle falls, before the window opens
-WAVES = ("i_board", "settle", "phase_p0", "phase_n0")
+# The run starts at the operating point, and the rings leave their equilibrium within
+# 60 ns, so the window opens at 0.1 us.
+REST = 0.1e-6
+WAVES = ("i_board", "phase_p0", "phase_n0")
 
 
 def analog_power(time, columns, vdd):
-    """Mean power from the packaged supply after settle falls, with the reference's share.
+    """Mean power from the packaged supply from REST to the end, with the reference's share.
 
     Both rings must oscillate over the window, or the figure would be that of a
     ring resting at its equilibrium. Returns the power and each ring's frequency.
     """
-    released = measure.single_edge(time, columns["settle"], vdd / 2, "fall")
-    start, stop = released + REST, time[-1]
+    start, stop = REST, time[-1]
+    if stop <= start:
+        raise measure.MeasureError("the run ends before the window opens")
     freq = {ring: measure.frequency(measure.crossings(time, columns[f"phase_{ring}0"], vdd / 2),
                                     start, stop)
             for ring in ("p", "n")}

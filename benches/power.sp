@@ -27,9 +27,11 @@ vfreq2 freq_trim2 0 {vdd*(floor(freq_code/4)-2*floor(freq_code/8))}
 vfreq3 freq_trim3 0 {vdd*(floor(freq_code/8)-2*floor(freq_code/16))}
 
 * ENABLE AND SETTLE
-ven en_pattern 0 pwl(0 0 5n 0 6n {vdd})
+* en is high and settle low from the start, so the run begins at the front end's
+* operating point, with the inputs above vcm by their DC error as in a settled part.
+ven en_pattern 0 {vdd}
 xen en_pattern en vdd_logic 0 logic_driver
-vsettle settle_pattern 0 pwl(0 {vdd} 1010n {vdd} 1011n 0)
+vsettle settle_pattern 0 0
 xsettle settle_pattern settle vdd_logic 0 logic_driver
 
 * MICROPHONE
@@ -69,10 +71,10 @@ xload_n8 phase_n8 vdd_logic 0 capture_load
 xload_n9 phase_n9 vdd_logic 0 capture_load
 xload_n10 phase_n10 vdd_logic 0 capture_load
 
-.save i(vboard) v(settle) v(phase_p0) v(phase_n0)
+.save i(vboard) v(phase_p0) v(phase_n0)
 
 .control
-tran 1n 1500n 0 0.5n
-wrdata waves.txt i(vboard) v(settle) v(phase_p0) v(phase_n0)
+tran 1n 500n 0 0.5n
+wrdata waves.txt i(vboard) v(phase_p0) v(phase_n0)
 .endc
 .end

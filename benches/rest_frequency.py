@@ -2,18 +2,15 @@
 
 from osscar import channel, spice, testbench, trim
 
-# No quantizer runs here, so en may rise at once, and settle falls 1.33 us later
-# as in the channel's own sequence.
-EN_RISE = 10e-9
-SETTLE_FALL = EN_RISE - channel.EN_RISE + channel.SETTLE_FALL
-WINDOW = (SETTLE_FALL + 0.1e-6, SETTLE_FALL + 0.4e-6)
+# The run starts at the front end's operating point, and the rings leave their
+# equilibrium within 60 ns, so the window opens at 0.1 us.
+WINDOW = (0.1e-6, 0.4e-6)
 
 
 def main():
     corner = spice.Corner.from_environment()
     codes = trim.search(corner)
-    run = testbench.run(corner, "rest", codes, [(0.0, 0.0)], WINDOW[1], en_rise=EN_RISE,
-                        logic=False)
+    run = testbench.run(corner, "rest", codes, [(0.0, 0.0)], WINDOW[1], logic=False)
     for ring in channel.RINGS:
         freq = run.frequency(ring, *WINDOW)
         print(f"freq_{ring}_mhz = {freq / 1e6:.6g}")

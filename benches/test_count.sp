@@ -26,17 +26,21 @@ vfreq2 freq_trim2 0 {vdd*(floor(freq_code/4)-2*floor(freq_code/8))}
 vfreq3 freq_trim3 0 {vdd*(floor(freq_code/8)-2*floor(freq_code/16))}
 
 * CLOCK, RESET AND MODE
-* clk rises at 10 ns and every 333 ns after. The reset synchroniser lets go on the
-* second edge, and en rises after it, so settle falls on the sixth edge at 1677 ns.
+* clk rises at 10 ns and every 333 ns after, and the reset synchroniser lets go on the
+* second edge. en is high and the bias's settle pin low from the start, so the run
+* begins at the front end's operating point. The quantizer's own settle output, which
+* drives a load here, falls on the sixth edge at 1677 ns and starts the sums.
 * rst_n starts high and is pulsed low, because Icarus sees no falling edge on a pin
-* that is low from the start, and the quantizer would then never raise settle.
+* that is low from the start, and the quantizer would then never reset.
 xclock clk 0 clock delay=10n
 vreset rst_pattern 0 pwl(0 {vdd} 1n {vdd} 2n 0 4n 0 5n {vdd})
 xreset rst_pattern rst_n vdd_logic 0 logic_driver
 vtest test_mode 0 {vdd}
 vselect ring_select 0 0 $ P ring
-ven en_pattern 0 pwl(0 0 350n 0 351n {vdd})
+ven en_pattern 0 {vdd}
 xen en_pattern en vdd_logic 0 logic_driver
+vsettle settle_pattern 0 0
+xsettle settle_pattern settle vdd_logic 0 logic_driver
 
 * MICROPHONE
 vmic_p mic_p 0 0
@@ -74,8 +78,9 @@ vidle idle 0 0 $ N ring phases held low
 xquantizer clk rst_n en test_mode ring_select
 + phase_p10 phase_p9 phase_p8 phase_p7 phase_p6 phase_p5 phase_p4 phase_p3 phase_p2 phase_p1 phase_p0
 + idle idle idle idle idle idle idle idle idle idle idle
-+ settle data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ settle_quantizer data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 + vdd_logic 0 quantizer_cosim
+xsettle_load settle_quantizer vdd_logic 0 capture_load
 
 .save v(phase_p0) v(clk) v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12)
 

@@ -6,8 +6,6 @@ CLOCK_HZ = 3e6
 CLOCK_PERIOD = 1 / CLOCK_HZ
 CLOCK_DELAY = 10e-9
 RESET_RELEASE = 5e-9
-EN_RISE = 0.35e-6  # after the quantizer's reset synchroniser has let go
-SETTLE_FALL = CLOCK_DELAY + 5 * CLOCK_PERIOD  # fourth clk edge after en
 SOURCE_CAP = "2p"
 IREF = "5u"
 RINGS = ("p", "n")
@@ -61,9 +59,16 @@ def supplies():
             "xreference iref vdd_bench 0 reference")
 
 
-def enable(rise):
-    return (f"ven en_source 0 pwl(0 0 {rise:.6g} 0 {rise + 1e-9:.6g} {{vdd}})\n"
-            "xen en_source en vdd_logic 0 logic_driver")
+def running():
+    """en high and settle low from the start, so the transient begins at the front end's
+    operating point, as in a part whose inputs settled long after its enable.
+
+    The initial operating point holds the gate current through the pseudo-resistors,
+    so each input starts above vcm by its DC error, and the input node keeps that
+    level for milliseconds. Each ring leaves its equilibrium within a few tens of ns.
+    """
+    return ("ven en_source 0 {vdd}\nxen en_source en vdd_logic 0 logic_driver\n"
+            "vsettle settle_logic 0 0\nxsettle settle_logic settle vdd_logic 0 logic_driver")
 
 
 def phase_loads(rings=RINGS):
@@ -98,13 +103,6 @@ def half_channel_instance(ring):
             + "\n".join(f"vidle_{other}{index} phase_{other}{index} 0 0" for index in range(PHASES)))
 
 
-def settle_source(release):
-    """settle from a tester pattern, for benches that run without the quantizer."""
-    return (f"vsettle settle_logic 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} "
-            f"{release + 1e-9:.6g} 0)\n"
-            "xsettle settle_logic settle vdd_logic 0 logic_driver")
-
-
 def parts(folder):
     """benches/parts.sp for a deck in folder, with its compiled quantizer linked beside it.
 
@@ -124,8 +122,12 @@ def parts(folder):
 
 # QUANTIZER IN D_COSIM
 
-def quantizer(test_mode=0, ring_select=0, reset_release=RESET_RELEASE):
-    """The quantizer RTL in Icarus beside the transistors, clocked from the bench."""
+def quantizer(test_mode=0, ring_select=0, reset_release=RESET_RELEASE, settle="settle"):
+    """The quantizer RTL in Icarus beside the transistors, clocked from the bench.
+
+    A bench that starts at the operating point holds the bias's settle pin low itself
+    and names another node for the quantizer's settle output.
+    """
     phases = " ".join(f"phase_{ring}{index}" for ring in RINGS for index in reversed(range(PHASES)))
     data = " ".join(f"data{bit}" for bit in reversed(range(13)))
     return "\n".join([
@@ -138,8 +140,8 @@ def quantizer(test_mode=0, ring_select=0, reset_release=RESET_RELEASE):
         f"vtest test_mode 0 {{vdd*{test_mode}}}",
         f"vselect ring_select 0 {{vdd*{ring_select}}}",
         f"xquantizer clk rst_n en test_mode ring_select {phases}",
-        f"+ settle {data} valid vdd_logic 0 quantizer_cosim",
-    ])
+        f"+ {settle} {data} valid vdd_logic 0 quantizer_cosim",
+    ] + ([] if settle == "settle" else [f"xsettle_load {settle} vdd_logic 0 capture_load"]))
 
 
 def sampled_words(time, clk, bits, valid, vdd, signed=True):

@@ -49,14 +49,16 @@ class Run:
                 if first >= start and last <= stop]
 
 
-def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
-        en_rise=channel.EN_RISE, ring=None, logic=True):
-    """Simulate the channel; differential is a list of (start, volts) levels.
+def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0, ring=None,
+        logic=True):
+    """Simulate the channel from its operating point; differential is a list of (start,
+    volts) levels.
 
-    With ring "p" or "n" only that side's ring is simulated, and the quantizer sees
-    the other ring's phases held low. Without logic the quantizer is left out and
-    settle falls on the same clk edge through a logic driver of the bench's; the
-    co-simulated quantizer costs about three times the CPU time of the rings.
+    en is high and the bias's settle pin low from the start (channel.running), and the
+    co-simulated quantizer's own settle output drives a load. With ring "p" or "n" only
+    that side's ring is simulated, and the quantizer sees the other ring's phases held
+    low. Without logic the quantizer is left out; it costs about three times the CPU
+    time of the rings.
     """
     rings = channel.RINGS if ring is None else (ring,)
     saved = [f"phase_{side}0" for side in rings]
@@ -67,14 +69,13 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0,
     deck = "\n".join([
         channel.parts(corner.folder),
         channel.supplies(),
-        channel.enable(en_rise),
+        channel.running(),
         channel.microphone(channel.steps(differential)),
         channel.code_sources("freq_trim", codes.freq),
         channel.code_sources("gain_trim", codes.gain),
         channel.channel_instance() if ring is None else channel.half_channel_instance(ring),
         channel.phase_loads() if ring is None else "",
-        (channel.quantizer(test_mode, ring_select) if logic
-         else channel.settle_source(en_rise - channel.EN_RISE + channel.SETTLE_FALL)),
+        channel.quantizer(test_mode, ring_select, settle="settle_quantizer") if logic else "",
         ".save " + " ".join(vectors),
         ".control",
         f"tran 1n {stop:.6g} 0 {channel.MAX_STEP:.6g}",

@@ -12,7 +12,15 @@ import numpy as np
 
 from osscar import channel, measure, spice
 
-TARGET_HZ = 30e6
+# REST FREQUENCY TARGET
+# The rows hold the rest frequency within the window over -20 to 85 C with the code
+# chosen at 27 C, and the ring runs about 19 % faster hot than cold. The tester aims at
+# the 27 C frequency that puts both ends equally far inside the window, with the
+# frequency at -20 and 85 C over that at 27 C as characterised at typical (code 7).
+LOW_HZ = 25.5e6
+HIGH_HZ = 34.5e6
+COLD_RATIO = 0.929
+HOT_RATIO = 1.106
 TARGET_GAIN_HZ_PER_V = 88e6  # per input, at the source through 2 pF
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
@@ -21,13 +29,12 @@ PROBE_CODES = (4, 12)
 DEFAULT_GAIN_CODE = 8
 GAIN_LEVEL = 0.1  # volts at the source, each way
 
-# The bias settles about 1 us after en; settle is held until then, or the inputs
-# would float away from vcm and take the pseudo-resistors' milliseconds to return.
-SETTLE_RELEASE = 1.1e-6
-WINDOW = (1.2e-6, 1.5e-6)
-LEVEL_STEPS = ((0.0, 0.0), (1.2e-6, GAIN_LEVEL), (1.45e-6, -GAIN_LEVEL))
-LEVEL_WINDOWS = ((1.25e-6, 1.45e-6), (1.5e-6, 1.7e-6))
-GAIN_STOP = 1.7e-6
+# The tester reads a part whose inputs have settled, so each probe starts at the front
+# end's operating point (channel.running) and the ring runs within 60 ns.
+WINDOW = (0.1e-6, 0.4e-6)
+LEVEL_STEPS = ((0.0, 0.0), (0.1e-6, GAIN_LEVEL), (0.35e-6, -GAIN_LEVEL))
+LEVEL_WINDOWS = ((0.15e-6, 0.35e-6), (0.4e-6, 0.6e-6))
+GAIN_STOP = 0.6e-6
 
 # DEGENERATION LADDER
 # Resistance against gain code relative to code 8, and the input device's 1/gm as
@@ -49,13 +56,29 @@ class Codes:
     gain_hz_per_v: float
 
 
-def frequency_code(code_a, freq_a, code_b, freq_b, target=TARGET_HZ):
-    """Code whose interpolated frequency lies nearest the target, within 0..15."""
+def target_frequency(cold=COLD_RATIO, hot=HOT_RATIO):
+    """The 27 C frequency whose cold and hot ends lie equally far inside the window."""
+    return (LOW_HZ + HIGH_HZ) / (cold + hot)
+
+
+def worst_margin(freq, cold=COLD_RATIO, hot=HOT_RATIO):
+    """Distance of the nearer end, cold or hot, from its limit, for a 27 C frequency."""
+    return min(freq * cold - LOW_HZ, HIGH_HZ - freq * hot)
+
+
+def frequency_code(code_a, freq_a, code_b, freq_b, cold=COLD_RATIO, hot=HOT_RATIO):
+    """Of the two codes around the target, the one with the larger worst margin.
+
+    The frequency of each code is interpolated from the two probes.
+    """
     if code_a == code_b or freq_a == freq_b:
         raise ValueError("two distinct codes with distinct frequencies are needed")
     slope = (freq_b - freq_a) / (code_b - code_a)
-    code = code_a + (target - freq_a) / slope
-    return int(np.clip(np.rint(code), 0, CODES - 1))
+    exact = code_a + (target_frequency(cold, hot) - freq_a) / slope
+    below = int(np.clip(np.floor(exact), 0, CODES - 1))
+    above = int(np.clip(below + 1, 0, CODES - 1))
+    margins = [worst_margin(freq_a + slope * (code - code_a), cold, hot) for code in (below, above)]
+    return below if margins[0] >= margins[1] else above
 
 
 def gain_code(code, gain, target=TARGET_GAIN_HZ_PER_V, degeneration=None):
@@ -77,8 +100,7 @@ def _half_channel_deck(corner, freq_code, gain_code_value, levels, stop):
     return "\n".join([
         channel.parts(corner.folder),
         channel.supplies(),
-        channel.enable(10e-9),
-        channel.settle_source(SETTLE_RELEASE),
+        channel.running(),
         channel.microphone(channel.steps(levels)),
         channel.code_sources("freq_trim", freq_code),
         channel.code_sources("gain_trim", gain_code_value),
@@ -156,6 +178,7 @@ def search(corner):
     chosen = gain_code(DEFAULT_GAIN_CODE, gain)
     print(f"trim_probe_mhz = {freq_a / 1e6:.6g}")
     print(f"trim_probe_mhz = {freq_b / 1e6:.6g}")
+    print(f"trim_target_mhz = {target_frequency() / 1e6:.6g}")
     print(f"freq_code = {freq}")
     print(f"gain_code = {chosen}")
     print(f"trim_gain_mhz_per_v = {gain / 1e6:.6g}")

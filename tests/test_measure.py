@@ -332,10 +332,11 @@ def test_startup_without_enable_edge_fails():
         startup.settle_times(time, columns, VDD)
 
 
-def power_waves(current, rings_running=True):
-    time = np.linspace(0, 1.5e-6, 30001)
+def power_waves(current, rings_running=True, stop=0.5e-6):
+    time = np.linspace(0, stop, 10001)
     ripple = 20e-6 * np.sin(2 * np.pi * 30e6 * time)
-    columns = {"i_board": current + ripple, "settle": np.where(time < 1e-6, VDD, 0.0)}
+    # the rings start at 50 ns, inside the REST that the window leaves out
+    columns = {"i_board": np.where(time < 50e-9, -1e-3, current + ripple)}
     for ring, freq in (("p", 30e6), ("n", 31e6)):
         columns[f"phase_{ring}0"] = (square(time, freq * time) if rings_running
                                      else np.full(time.size, 0.19))
@@ -358,12 +359,10 @@ def test_power_with_a_ring_at_rest_fails():
         power.analog_power(*power_waves(-250e-6, rings_running=False), VDD)
 
 
-def test_power_without_settle_edge_fails():
+def test_power_of_a_run_shorter_than_its_rest_fails():
     from benches import power
-    time, columns = power_waves(-250e-6)
-    columns["settle"] = np.full(time.size, VDD)
     with pytest.raises(MeasureError):
-        power.analog_power(time, columns, VDD)
+        power.analog_power(*power_waves(-250e-6, stop=0.08e-6), VDD)
 
 
 def count_waves(word, ring_hz=30e6):

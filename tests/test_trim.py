@@ -4,21 +4,41 @@ import pytest
 from osscar import trim
 
 
+def test_target_puts_both_ends_equally_far_inside():
+    target = trim.target_frequency(0.9, 1.1)
+    assert target == pytest.approx(30e6)
+    target = trim.target_frequency(0.93, 1.11)
+    assert target * 0.93 - 25.5e6 == pytest.approx(34.5e6 - target * 1.11)
+    assert trim.worst_margin(30e6, 0.9, 1.1) == pytest.approx(1.5e6)
+    # the hot end is the nearer one above the target, the cold end below it
+    assert trim.worst_margin(31e6, 0.9, 1.1) == pytest.approx(34.5e6 - 34.1e6)
+    assert trim.worst_margin(29e6, 0.9, 1.1) == pytest.approx(26.1e6 - 25.5e6)
+
+
 def test_frequency_code_interpolates_to_the_target():
     # 1 MHz a code, 26 MHz at code 4: 30 MHz lies at code 8
-    assert trim.frequency_code(4, 26e6, 12, 34e6) == 8
-    assert trim.frequency_code(12, 34e6, 4, 26e6) == 8
+    assert trim.frequency_code(4, 26e6, 12, 34e6, 0.9, 1.1) == 8
+    assert trim.frequency_code(12, 34e6, 4, 26e6, 0.9, 1.1) == 8
 
 
-def test_frequency_code_rounds_and_clamps():
-    assert trim.frequency_code(4, 26e6, 12, 34e6, target=30.6e6) == 9
-    assert trim.frequency_code(4, 26e6, 12, 34e6, target=30.4e6) == 8
+def test_frequency_code_takes_the_neighbour_with_the_larger_margin():
+    # target 29.41 MHz, between code 7 (29 MHz) and code 8 (30 MHz)
+    assert trim.frequency_code(4, 26e6, 12, 34e6, 0.93, 1.11) == 7
+    # target 29.70 MHz, nearer code 8 (29.8 MHz, 2.02 MHz inside) than code 7
+    # (28.8 MHz, 1.28 MHz inside)
+    assert trim.frequency_code(4, 25.8e6, 12, 33.8e6, 0.93, 1.09) == 8
+    # target 29.41 MHz lies nearer code 8 (29.89 MHz), but its hot end comes closer to
+    # the limit (1.32 MHz) than code 7's cold end (1.37 MHz)
+    assert trim.frequency_code(4, 25.89e6, 12, 33.89e6, 0.93, 1.11) == 7
+
+
+def test_frequency_code_clamps():
     assert trim.frequency_code(4, 40e6, 12, 48e6) == 0
     assert trim.frequency_code(4, 10e6, 12, 18e6) == 15
 
 
 def test_frequency_code_follows_a_falling_slope():
-    assert trim.frequency_code(4, 34e6, 12, 26e6) == 8
+    assert trim.frequency_code(4, 34e6, 12, 26e6, 0.9, 1.1) == 8
 
 
 def test_frequency_code_needs_two_points():
@@ -66,9 +86,10 @@ def test_design_ladder_falls_with_code():
 
 def test_corner_figures_pick_codes_clear_of_the_ends():
     # trim probes and code-8 gains at typical, slow and fast, with the extracted ring
-    assert trim.frequency_code(4, 27.35e6, 12, 33.33e6) == 8
+    # aimed at 29.48 MHz, the equal-margin target of the characterised ratios
+    assert trim.frequency_code(4, 27.35e6, 12, 33.33e6) == 7
     assert trim.frequency_code(4, 24.21e6, 12, 29.75e6) == 12
-    assert trim.frequency_code(4, 31.17e6, 12, 37.72e6) == 3
+    assert trim.frequency_code(4, 31.17e6, 12, 37.72e6) == 2
     assert trim.gain_code(8, 90.43e6) == 7
     assert trim.gain_code(8, 78.10e6) == 12
     assert trim.gain_code(8, 106.93e6) == 3
