@@ -2,10 +2,13 @@
 
 from osscar import measure, spice, testbench, trim
 
-# one word at each level: a capture interval wholly inside it, read 2.5 periods later
-LOW_START = 1.75e-6
-HIGH_START = 2.36e-6
-STOP = 3.86e-6
+# One word at each level, a capture interval wholly inside it, read 2.5 periods later.
+# The first valid word is registered on the ninth clk edge (2677 ns) and spans the
+# captures at 1677 and 2010 ns, so the low level takes that word and the high level
+# the one over 2343 to 2677 ns.
+LOW_START = 1.58e-6
+HIGH_START = 2.15e-6
+STOP = 3.55e-6
 SETTLE = 50e-9  # the transconductor and ring follow a step within a few ring periods
 LEVEL = 0.340
 

@@ -11,7 +11,7 @@ LEVELS_MV = (-340, -220, -100, -10, 0, 10, 100, 220, 340)
 TOLERANCE = 1e-4  # volts; the staircase comes straight from the bench sources
 HOLD = 20e-9  # shorter runs are the first edge passing through a level
 SETTLE = 50e-9  # the ring supply follows an input step within a few ring periods
-WAVES = ("phase_p0", "phase_n0", "mic_p", "mic_n", "settle")
+WAVES = ("phase_p0", "phase_n0", "mic_p", "mic_n")
 
 
 def level_name(level_mv):
@@ -23,9 +23,8 @@ def differential_frequency(time, columns, vdd):
     """N minus P ring frequency at each level, with both frequencies."""
     levels = np.array(LEVELS_MV) / 1000
     differential = columns["mic_p"] - columns["mic_n"]
-    released = measure.single_edge(time, columns["settle"], vdd / 2, "fall")
-    # the inputs take the source's level at release as their DC level
-    begin = measure.departure(time, differential, released, TOLERANCE)
+    # the run starts at the operating point, with the source at its first level
+    begin = measure.departure(time, differential, time[0], TOLERANCE)
     after = time >= begin
     windows = measure.level_windows(time[after], differential[after], levels, TOLERANCE, HOLD)
     edges = {ring: measure.crossings(time, columns[f"phase_{ring}0"], vdd / 2)

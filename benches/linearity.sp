@@ -27,23 +27,22 @@ vfreq2 freq_trim2 0 {vdd*(floor(freq_code/4)-2*floor(freq_code/8))}
 vfreq3 freq_trim3 0 {vdd*(floor(freq_code/8)-2*floor(freq_code/16))}
 
 * ENABLE AND SETTLE
-* en rises just before a clk edge (clk rises at 10 ns and every 333 ns after), so
-* settle falls on the fourth edge at 1010 ns, the least time the bias gets.
-ven en_pattern 0 pwl(0 0 5n 0 6n {vdd})
+* en is high and settle low from the start, so the run begins at the front end's
+* operating point, with the inputs above vcm by their DC error as in a settled part.
+ven en_pattern 0 {vdd}
 xen en_pattern en vdd_logic 0 logic_driver
-vsettle settle_pattern 0 pwl(0 {vdd} 1010n {vdd} 1011n 0)
+vsettle settle_pattern 0 0
 xsettle settle_pattern settle vdd_logic 0 logic_driver
 
 * MICROPHONE
-* The inputs leave settle at 0 V, which the pseudo-resistors then hold as the
-* input's DC level, so the staircase starts 20 ns after settle falls. Each level
-* is held 250 ns.
-vmic_p mic_p 0 pwl(0 0 1030n 0 1031n -0.17 1280n -0.17 1281n -0.11 1530n -0.11 1531n -0.05
-+ 1780n -0.05 1781n -0.005 2030n -0.005 2031n 0 2280n 0 2281n 0.005 2530n 0.005
-+ 2531n 0.05 2780n 0.05 2781n 0.11 3030n 0.11 3031n 0.17)
-vmic_n mic_n 0 pwl(0 0 1030n 0 1031n 0.17 1280n 0.17 1281n 0.11 1530n 0.11 1531n 0.05 1780n 0.05
-+ 1781n 0.005 2030n 0.005 2031n 0 2280n 0 2281n -0.005 2530n -0.005 2531n -0.05
-+ 2780n -0.05 2781n -0.11 3030n -0.11 3031n -0.17)
+* The rings leave their equilibrium within 60 ns, so the staircase starts at 100 ns.
+* Each level is held 250 ns.
+vmic_p mic_p 0 pwl(0 0 100n 0 101n -0.17 350n -0.17 351n -0.11 600n -0.11 601n -0.05 850n -0.05
++ 851n -0.005 1100n -0.005 1101n 0 1350n 0 1351n 0.005 1600n 0.005 1601n 0.05
++ 1850n 0.05 1851n 0.11 2100n 0.11 2101n 0.17)
+vmic_n mic_n 0 pwl(0 0 100n 0 101n 0.17 350n 0.17 351n 0.11 600n 0.11 601n 0.05 850n 0.05 851n 0.005
++ 1100n 0.005 1101n 0 1350n 0 1351n -0.005 1600n -0.005 1601n -0.05 1850n -0.05
++ 1851n -0.11 2100n -0.11 2101n -0.17)
 cmic_p mic_p inp 2p
 cmic_n mic_n inn 2p
 
@@ -78,10 +77,10 @@ xload_n8 phase_n8 vdd_logic 0 capture_load
 xload_n9 phase_n9 vdd_logic 0 capture_load
 xload_n10 phase_n10 vdd_logic 0 capture_load
 
-.save v(phase_p0) v(phase_n0) v(mic_p) v(mic_n) v(settle)
+.save v(phase_p0) v(phase_n0) v(mic_p) v(mic_n)
 
 .control
-tran 1n 3280n 0 0.5n
-wrdata waves.txt v(phase_p0) v(phase_n0) v(mic_p) v(mic_n) v(settle)
+tran 1n 2350n 0 0.5n
+wrdata waves.txt v(phase_p0) v(phase_n0) v(mic_p) v(mic_n)
 .endc
 .end

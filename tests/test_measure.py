@@ -259,7 +259,7 @@ def square(time, phase):
     return np.where(np.mod(phase, 1.0) < 0.5, VDD, 0.0)
 
 
-def linearity_waves(levels_mv, gain_hz_per_v=80e6, dwell=250e-9, first=300e-9):
+def linearity_waves(levels_mv, gain_hz_per_v=80e6, dwell=250e-9, first=100e-9):
     from benches import linearity
     step = 0.05e-9
     time = np.arange(0, first + len(levels_mv) * dwell, step)
@@ -272,7 +272,6 @@ def linearity_waves(levels_mv, gain_hz_per_v=80e6, dwell=250e-9, first=300e-9):
         "phase_n0": square(time, np.cumsum(freq_n) * step),
         "mic_p": level / 2,
         "mic_n": -level / 2,
-        "settle": np.where(time < 100e-9, VDD, 0.0),
     }
     return linearity, time, columns
 
