@@ -13,6 +13,8 @@ from pathlib import Path
 
 TRANSISTOR = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", re.IGNORECASE)
 RESISTOR = re.compile(r"^x\S*\s+\S+\s+\S+\s+\S+\s+(rppd|rhigh|rsil)\s+(.*)$", re.IGNORECASE)
+# signoff's extraction ties each resistor body to ground through 1e15 Ohm
+BODY_TIE = re.compile(r"^r\S*\s+\S+\s+0\s+1e15$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^c\S*\s+\S+\s+\S+\s+\S+$", re.IGNORECASE)
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 SCHEMATIC_DEVICE = re.compile(r"^(x\S*)\s+(.*?)\s+(sg13_\w+|rppd|rhigh|rsil)\s+(.*)$", re.IGNORECASE)
@@ -133,6 +135,9 @@ def merge(text, names=None):
             key = _key(words[4], tuple(words[1:4]), number(values["w"]) * number(values.get("m", "1")),
                        number(values["l"]))
             kept.append(" ".join([named(key, f"Xres{len(kept)}")] + words[1:]))
+            continue
+        if BODY_TIE.match(stripped):
+            kept.append(line)
             continue
         if stripped.lower().startswith("x"):
             raise NetlistError(f"unexpected instance: {stripped}")

@@ -56,6 +56,11 @@ def test_resistor_segments_are_kept_as_drawn():
     assert merged.count(" rppd w=2u l=4.5u") == 2
 
 
+def test_body_ties_of_the_extraction_are_kept():
+    merged = merge_fingers.merge(HEADER + FINGER_A + "Rfloat0 net_1 0 1e15\n.ends cell\n")
+    assert "Rfloat0 net_1 0 1e15" in merged
+
+
 @pytest.mark.parametrize("line", [
     "X2 a b c vss sg13_lv_nmos w=2u l=oops\n",
     "X2 a b vdd rppd w=2u l=huge\n",
@@ -64,6 +69,7 @@ def test_resistor_segments_are_kept_as_drawn():
     "X2 a b c vss sg13_lv_nmos w=2u l=0.5u ng=2\n",
     "X2 a b other_cell\n",
     "R0 a b 100\n",
+    "Rfloat0 a 0 100\n",
     "Cw1 a vss\n",
     "+ w=2u\n",
 ])
