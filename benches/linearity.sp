@@ -33,9 +33,11 @@ ven en_pattern 0 {vdd}
 xen en_pattern en vdd_logic 0 logic_driver
 vsettle settle_pattern 0 0
 xsettle settle_pattern settle vdd_logic 0 logic_driver
+* Each ring is held at node0 for the operating point only, so it starts at once.
+.ic v(xchannel.xrp.node0)=0 v(xchannel.xrn.node0)=0
 
 * MICROPHONE
-* The rings leave their equilibrium within 60 ns, so the staircase starts at 100 ns.
+* The rings run steadily within 60 ns, so the staircase starts at 100 ns.
 * Each level is held 250 ns.
 vmic_p mic_p 0 pwl(0 0 100n 0 101n -0.17 350n -0.17 351n -0.11 600n -0.11 601n -0.05 850n -0.05
 + 851n -0.005 1100n -0.005 1101n 0 1350n 0 1351n 0.005 1600n 0.005 1601n 0.05

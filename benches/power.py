@@ -7,8 +7,8 @@ from benches.flow import reported_power
 from osscar import measure, spice
 
 REFERENCE_CURRENT = 5e-6  # into iref, drawn from vdd on the chip
-# The run starts at the operating point, and the rings leave their equilibrium within
-# 60 ns, so the window opens at 0.1 us.
+# The run starts at the operating point, and the rings run steadily within 60 ns, so
+# the window opens at 0.1 us.
 REST = 0.1e-6
 WAVES = ("i_board", "phase_p0", "phase_n0")
 

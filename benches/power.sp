@@ -33,6 +33,8 @@ ven en_pattern 0 {vdd}
 xen en_pattern en vdd_logic 0 logic_driver
 vsettle settle_pattern 0 0
 xsettle settle_pattern settle vdd_logic 0 logic_driver
+* Each ring is held at node0 for the operating point only, so it starts at once.
+.ic v(xchannel.xrp.node0)=0 v(xchannel.xrn.node0)=0
 
 * MICROPHONE
 vmic_p mic_p 0 0

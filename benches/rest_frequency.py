@@ -2,8 +2,8 @@
 
 from osscar import channel, spice, testbench, trim
 
-# The run starts at the front end's operating point, and the rings leave their
-# equilibrium within 60 ns, so the window opens at 0.1 us.
+# The run starts at the front end's operating point, and the rings run steadily
+# within 60 ns, so the window opens at 0.1 us.
 WINDOW = (0.1e-6, 0.4e-6)
 
 

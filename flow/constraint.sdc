@@ -37,7 +37,6 @@ set_input_delay 0 -clock ring_n [get_ports {phase_n[10] phase_n[9] phase_n[8] ph
 set_max_delay 2.5 -ignore_clock_latency -from [get_clocks {ring_p ring_n}] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks {ring_p ring_n}] -to [get_clocks clk]
 
-# rst_n clears the ring counters at once and is released on phase 0, so only its
-# on-chip path to the ring synchronisers is held, to 5 ns past its input delay.
-set_max_delay [expr {0.2 * $clk_period + 5.0}] -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks {ring_p ring_n}]
-set_false_path -hold -from [get_ports rst_n] -to [get_clocks {ring_p ring_n}]
+# The ring counters leave reset on clk, asynchronously to phase 0. The first count
+# after release changes one bit from a known state, so the release needs no timing.
+set_false_path -from [get_clocks clk] -to [get_clocks {ring_p ring_n}]

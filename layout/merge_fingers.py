@@ -7,7 +7,8 @@ from pathlib import Path
 
 # Magic writes every finger as its own device. Fingers that share gate, bulk, width,
 # length and the pair of diffusion nets become one instance with m equal to their
-# count and their mean junction areas, which the model evaluates once. The fingers
+# count and their mean junction areas, which the model evaluates once. Parallel
+# resistor strips become one instance with m in the same way. The fingers
 # stay single-finger devices, because the kit's model gives a device's outer fringe
 # capacitance to it once whatever its ng, and ng fingers would drop all but one.
 
@@ -62,7 +63,12 @@ def _key(model, nets, width, length):
 
 
 def schematic_names(text):
-    """Instance names of a schematic's devices by their key, ambiguous keys left out."""
+    """(instance name, first diffusion or end) of a schematic's devices by their key.
+
+    Ambiguous keys are left out. The first diffusion (a MOS's drain, a resistor's first
+    end) lets a named device keep the schematic's terminal order, which the benches that
+    cut a loop at one terminal rely on.
+    """
     names = {}
     for line in text.splitlines():
         match = SCHEMATIC_DEVICE.match(line.strip())
@@ -79,7 +85,7 @@ def schematic_names(text):
             key = _key(model, tuple(nets), width, number(values["l"]))
         else:
             raise NetlistError(f"a schematic device with {len(nets)} nets: {line.strip()}")
-        names.setdefault(key, []).append(name)
+        names.setdefault(key, []).append((name, nets[0]))
     return {key: found[0] for key, found in names.items() if len(found) == 1}
 
 
@@ -92,12 +98,13 @@ def merge(text, names=None):
     names = names or {}
     used = set()
 
-    def named(key, fallback):
-        name = names.get(key)
-        if name is None or name in used:
-            return fallback
-        used.add(name)
-        return name
+    def named(key, fallback, first, second):
+        """The instance name and the two diffusions or ends in the schematic's order."""
+        found = names.get(key)
+        if found is None or found[0] in used:
+            return fallback, first, second
+        used.add(found[0])
+        return (found[0],) + ((second, first) if found[1] == second else (first, second))
 
     groups = {}
     kept = []
@@ -129,12 +136,17 @@ def merge(text, names=None):
             continue
         match = RESISTOR.match(stripped)
         if match:
-            # Resistor segments stay as drawn: series segments carry no model overhead.
+            # Parallel strips become one instance with m; series segments stay as drawn.
             words = stripped.split()
             values = parameters(match.group(2))
-            key = _key(words[4], tuple(words[1:4]), number(values["w"]) * number(values.get("m", "1")),
-                       number(values["l"]))
-            kept.append(" ".join([named(key, f"Xres{len(kept)}")] + words[1:]))
+            if number(values.get("m", "1")) != 1:
+                raise NetlistError(f"a resistor strip with m already set: {stripped}")
+            low, high = sorted(words[1:3])
+            key = ("resistor", words[4], low, high, words[3], values["w"], number(values["l"]))
+            if key not in groups:
+                groups[key] = {"m": 0, "values": values}
+                kept.append(key)
+            groups[key]["m"] += 1
             continue
         if BODY_TIE.match(stripped):
             kept.append(line)
@@ -147,18 +159,31 @@ def merge(text, names=None):
             raise NetlistError(f"garbled capacitor: {stripped}")
         kept.append(line)
 
-    if not groups:
+    if not any(key[0] != "resistor" for key in groups):
         raise NetlistError("no transistors found")
     lines = []
     for index, item in enumerate(kept):
-        if isinstance(item, tuple):
+        if isinstance(item, tuple) and item[0] == "resistor":
+            _, model, low, high, body, width, length = item
+            group = groups[item]
+            count = group["m"]
+            key = _key(model, (low, high, body), number(width) * count, length)
+            name, first, second = named(key, f"Xres{index}", low, high)
+            extra = " ".join(f"{word}={value}" for word, value in group["values"].items()
+                             if word not in ("w", "l", "m"))
+            lines.append(f"{name} {first} {second} {body} {model} w={width} "
+                         f"l={group['values']['l']} m={count} {extra}".rstrip())
+        elif isinstance(item, tuple):
             model, gate, bulk, low, high, _, _ = item
             group = groups[item]
             count = group["m"]
             mean = {name: group[name] / count for name in ("as", "ad", "ps", "pd")}
             extra = " ".join(f"{name}={value}" for name, value in group["extra"].items())
             key = _key(model, (gate, bulk, low, high), number(group["w"]) * count, number(group["l"]))
-            lines.append(f"{named(key, f'X{index}')} {low} {gate} {high} {bulk} {model} "
+            name, drain, source = named(key, f"X{index}", low, high)
+            if drain != low:
+                mean["as"], mean["ad"], mean["ps"], mean["pd"] = mean["ad"], mean["as"], mean["pd"], mean["ps"]
+            lines.append(f"{name} {drain} {gate} {source} {bulk} {model} "
                          f"w={group['w']} l={group['l']} "
                          f"m={count} as={mean['as']:.6g} ad={mean['ad']:.6g} "
                          f"ps={mean['ps']:.6g} pd={mean['pd']:.6g} {extra}".rstrip())

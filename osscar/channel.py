@@ -65,10 +65,21 @@ def running():
 
     The initial operating point holds the gate current through the pseudo-resistors,
     so each input starts above vcm by its DC error, and the input node keeps that
-    level for milliseconds. Each ring leaves its equilibrium within a few tens of ns.
+    level for milliseconds. Pair it with ring_start.
     """
     return ("ven en_source 0 {vdd}\nxen en_source en vdd_logic 0 logic_driver\n"
             "vsettle settle_logic 0 0\nxsettle settle_logic settle vdd_logic 0 logic_driver")
+
+
+def ring_start(instances):
+    """Each ring's node0 held low for the initial operating point, then let go.
+
+    Two rings at their equilibrium leave the whole channel's operating point without
+    convergence. Held at one node, a ring carries its current through the stage that
+    drives that node, at a supply within about 10 mV of its running mean, so the input
+    gates see their running drain voltage, and the ring starts at once.
+    """
+    return ".ic " + " ".join(f"v({instance}.node0)=0" for instance in instances)
 
 
 def phase_loads(rings=RINGS):

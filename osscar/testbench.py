@@ -70,6 +70,7 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0, rin
         channel.parts(corner.folder),
         channel.supplies(),
         channel.running(),
+        channel.ring_start(["xdut.xrp", "xdut.xrn"] if ring is None else ["xring"]),
         channel.microphone(channel.steps(differential)),
         channel.code_sources("freq_trim", codes.freq),
         channel.code_sources("gain_trim", codes.gain),

@@ -30,7 +30,7 @@ DEFAULT_GAIN_CODE = 8
 GAIN_LEVEL = 0.1  # volts at the source, each way
 
 # The tester reads a part whose inputs have settled, so each probe starts at the front
-# end's operating point (channel.running) and the ring runs within 60 ns.
+# end's operating point (channel.running), and the ring runs steadily within 60 ns.
 WINDOW = (0.1e-6, 0.4e-6)
 LEVEL_STEPS = ((0.0, 0.0), (0.1e-6, GAIN_LEVEL), (0.35e-6, -GAIN_LEVEL))
 LEVEL_WINDOWS = ((0.15e-6, 0.35e-6), (0.4e-6, 0.6e-6))
@@ -101,6 +101,7 @@ def _half_channel_deck(corner, freq_code, gain_code_value, levels, stop):
         channel.parts(corner.folder),
         channel.supplies(),
         channel.running(),
+        channel.ring_start(["xring"]),
         channel.microphone(channel.steps(levels)),
         channel.code_sources("freq_trim", freq_code),
         channel.code_sources("gain_trim", gain_code_value),

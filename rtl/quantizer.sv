@@ -65,7 +65,6 @@ module quantizer (
 
   quantizer_ring ring_p (
       .clk    (clk),
-      .rst_n  (rst_n),
       .reset_n(reset_n),
       .phase  (phase_p),
       .count  (count_p)
@@ -73,7 +72,6 @@ module quantizer (
 
   quantizer_ring ring_n (
       .clk    (clk),
-      .rst_n  (rst_n),
       .reset_n(reset_n),
       .phase  (phase_n),
       .count  (count_n)
@@ -129,7 +127,6 @@ endmodule
 
 module quantizer_ring (
     input  logic        clk,
-    input  logic        rst_n,    // asynchronous, from the pin
     input  logic        reset_n,  // released on clk
     input  logic [10:0] phase,
     output logic [8:0]  count
@@ -182,24 +179,21 @@ module quantizer_ring (
   endfunction
 
   // RING CLOCK DOMAIN
-  logic [1:0] ring_reset_sync;
-  logic       ring_reset_n;
+  // The counters leave reset on clk, asynchronously to phase 0, without a synchroniser
+  // of their own, which would clock two more registers at the ring's rate. From reset
+  // the first edge changes only counter_a[0] (and B then copies a settled A half a ring
+  // period later), so a release next to an edge gives a count of 0 or 1, both valid,
+  // and the capture stage already resynchronises whatever is read.
   logic [6:0] counter_a;  // rising edges of phase 0
   logic [6:0] counter_b;  // counter_a at the last falling edge
 
-  always_ff @(posedge phase[0] or negedge rst_n)
-    if (!rst_n) ring_reset_sync <= '0;
-    else        ring_reset_sync <= {ring_reset_sync[0], 1'b1};
+  always_ff @(posedge phase[0] or negedge reset_n)
+    if (!reset_n) counter_a <= '0;
+    else          counter_a <= counter_a + 1'b1;
 
-  assign ring_reset_n = ring_reset_sync[1];
-
-  always_ff @(posedge phase[0] or negedge ring_reset_n)
-    if (!ring_reset_n) counter_a <= '0;
-    else               counter_a <= counter_a + 1'b1;
-
-  always_ff @(negedge phase[0] or negedge ring_reset_n)
-    if (!ring_reset_n) counter_b <= '0;
-    else               counter_b <= counter_a;
+  always_ff @(negedge phase[0] or negedge reset_n)
+    if (!reset_n) counter_b <= '0;
+    else          counter_b <= counter_a;
 
   // CAPTURE AND SYNCHRONISER
   // The first stage samples the free-running phases and counters, so it can go metastable.

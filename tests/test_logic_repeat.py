@@ -13,7 +13,7 @@ module nearest_bench;
   logic [10:0] phase = '0;
   logic [8:0]  count;
 
-  quantizer_ring ring (.clk(1'b0), .rst_n(1'b0), .reset_n(1'b0), .phase(phase), .count(count));
+  quantizer_ring ring (.clk(1'b0), .reset_n(1'b0), .phase(phase), .count(count));
 
   initial begin
     for (int p = 0; p < 2048; p++) $display("%0d %0d", p, ring.nearest_state(11'(p)));

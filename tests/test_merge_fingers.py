@@ -50,10 +50,13 @@ def test_the_order_of_the_fingers_does_not_matter():
     assert parameters(instances(forward)[0]) == parameters(instances(backward)[0])
 
 
-def test_resistor_segments_are_kept_as_drawn():
-    segment = "X5 a c vdd rppd w=2u l=4.5u\n"
-    merged = merge_fingers.merge(HEADER + FINGER_A + segment + segment.replace("X5", "X6") + ".ends cell\n")
-    assert merged.count(" rppd w=2u l=4.5u") == 2
+def test_parallel_strips_become_one_instance_and_series_segments_stay():
+    strip = "X5 a c vdd rppd w=0.5u l=4.5u\n"
+    series = "X7 c b vdd rppd w=0.5u l=4.5u\n"
+    merged = merge_fingers.merge(HEADER + FINGER_A + strip + strip.replace("X5 a c", "X6 c a")
+                                 + series + ".ends cell\n")
+    assert merged.count(" rppd w=0.5u l=4.5u m=2") == 1
+    assert merged.count(" rppd w=0.5u l=4.5u m=1") == 1
 
 
 def test_body_ties_of_the_extraction_are_kept():
@@ -91,16 +94,25 @@ def test_a_missing_file_fails(tmp_path):
 SCHEMATIC = """.subckt cell a b c vdd vss
 xpair a b c vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1p ad=1p ps=4u pd=4u $ two fingers
 xother c vdd a vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=4u pd=4u
-xload a c vdd rppd w=2u l=4.5u $ degeneration
+xload a c vdd rppd w=0.5u l=4.5u m=4 $ degeneration
 .ends cell
 """
 
 
-def test_merged_devices_take_the_schematic_names():
+def test_merged_devices_take_the_schematic_names_and_terminal_order():
     names = merge_fingers.schematic_names(SCHEMATIC)
-    segment = "X5 c a vdd rppd w=2u l=4.5u\n"
-    merged = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + segment + ".ends cell\n", names)
-    assert [words[0] for words in instances(merged)] == ["xpair", "xload"]
+    strip = "X5 c a vdd rppd w=0.5u l=4.5u\n"
+    strips = "".join(strip.replace("X5", f"X{index}") for index in range(5, 9))
+    other = "X9 c vdd a vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=2u l=0.5u\n"
+    merged = merge_fingers.merge(HEADER + FINGER_A + FINGER_B + other + strips + ".ends cell\n", names)
+    found = {words[0]: words for words in instances(merged)}
+    assert set(found) == {"xpair", "xother", "xload"}
+    # the schematic's order: xother's drain is c, xload runs from a to c
+    assert found["xother"][1:4] == ["c", "vdd", "a"]
+    assert found["xload"][1:3] == ["a", "c"] and "m=4" in found["xload"]
+    # the drain's areas follow the drain
+    other_values = parameters(found["xother"])
+    assert float(other_values["ad"]) == pytest.approx(1e-12)
 
 
 def test_a_device_that_matches_no_schematic_device_keeps_a_number():
