@@ -118,7 +118,7 @@ foreach device xbias.xsink_p xbias.xsink_n xbias.xsettle_np xbias.xsettle_nn
   let part = sqrt(power[length(power)-1])*1e6
   echo "contribution of $device: $&part uVrms"
 end
-foreach device xgm.xbase_p xgm.xbranch0_p xgm.xbranch1_p xgm.xbranch2_p xgm.xbranch3_p xgm.xbase_n xgm.xbranch0_n xgm.xbranch1_n xgm.xbranch2_n xgm.xbranch3_n
+foreach device xgm.xbase_p xgm.xbranch0_p1 xgm.xbranch0_p2 xgm.xbranch1_p1 xgm.xbranch1_p2 xgm.xbranch2_p xgm.xbranch3_p xgm.xbase_n xgm.xbranch0_n1 xgm.xbranch0_n2 xgm.xbranch1_n1 xgm.xbranch1_n2 xgm.xbranch2_n xgm.xbranch3_n
   set name = onoise_n.{$device}.nr1
   let power = integ(($name/gain)^2*weight)
   let part = sqrt(power[length(power)-1])*1e6

@@ -199,3 +199,57 @@ def riser(d, x, y, track_y, via=True):
     d.stub(x, min(y, track_y - 0.15), max(y, track_y + 0.15))
     if via:
         d.via("Via1", x, track_y)
+
+
+# RPPD LAYERS AND RULES (um)
+LAYERS.update({"SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0)})
+RPPD_WIDTH = 0.5                # unit strip of every degeneration and replica resistor
+RPPD_GAP = 0.20                 # SalBlock edge to the head contact, exactly (Rppd.c)
+RPPD_HEAD = 0.43                # poly beyond the body: gap, contact, 0.07 enclosure
+RPPD_IMPLANT = 0.18             # pSD and EXTBlock beyond the poly (Rppd.b, Rppd.d)
+RPPD_SALBLOCK = 0.20            # SalBlock beyond the body's sides (Sal.c)
+
+
+class Resistor:
+    """One straight rppd strip along y, left edge at x0, body from y0 to y0 + l.
+
+    The body lies under SalBlock and the PolyRes marker, so Magic and the kit's LVS
+    both report l as drawn here. Each head carries one square contact in place of the
+    kit's contact bar. heads holds the centres of the lower and upper Metal1 heads.
+    """
+
+    def __init__(self, drawing, x0, y0, l, w=RPPD_WIDTH):
+        self.w, self.l = w, l
+        self.x = x0 + w / 2
+        low, high = y0 - RPPD_HEAD, y0 + l + RPPD_HEAD
+        drawing.box("GatPoly", x0, low, x0 + w, high)
+        drawing.box("PolyRes", x0, y0, x0 + w, y0 + l)
+        drawing.box("SalBlock", x0 - RPPD_SALBLOCK, y0, x0 + w + RPPD_SALBLOCK, y0 + l)
+        for layer in ("pSD", "EXTBlock"):
+            drawing.box(layer, x0 - RPPD_IMPLANT, low - RPPD_IMPLANT,
+                        x0 + w + RPPD_IMPLANT, high + RPPD_IMPLANT)
+
+        # heads, one contact each
+        self.heads = []
+        for edge, face in ((y0, -1), (y0 + l, +1)):
+            near = edge + face * RPPD_GAP
+            far = near + face * CONT
+            drawing.box("Cont", self.x - CONT / 2, near, self.x + CONT / 2, far)
+            drawing.box("Metal1", x0 + 0.02, near - face * 0.07, x0 + w - 0.02, far + face * 0.07)
+            self.heads.append((self.x, (near + far) / 2))
+        self.low, self.high = self.heads
+        self.bottom, self.top = low - RPPD_IMPLANT, high + RPPD_IMPLANT
+
+
+def resistor_row(drawing, x0, y0, l, count, pitch=0.8, w=RPPD_WIDTH):
+    """count equal strips side by side, left to right, under one SalBlock, pSD and EXTBlock.
+
+    Strips closer than the implants' own spacing rules (pSD.b, Sal.b) must share one
+    shape, so the gaps between them are filled.
+    """
+    strips = [Resistor(drawing, x0 + index * pitch, y0, l, w) for index in range(count)]
+    right = x0 + (count - 1) * pitch + w
+    drawing.box("SalBlock", x0 - RPPD_SALBLOCK, y0, right + RPPD_SALBLOCK, y0 + l)
+    for layer in ("pSD", "EXTBlock"):
+        drawing.box(layer, x0 - RPPD_IMPLANT, strips[0].bottom, right + RPPD_IMPLANT, strips[0].top)
+    return strips

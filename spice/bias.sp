@@ -13,17 +13,75 @@ xinv_settle_p settle_b settle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p
 xinv_settle_n settle_b settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic inverter
 
 * REPLICA HALF, RESISTORS 5.455 TIMES THE TRANSCONDUCTOR'S
-* The lengths allow for the contact resistance at each end, which does not
-* scale with length, so the ratio holds for the narrow replica resistors too.
-xbase vdd source vdd rppd w=0.5u l=25.06u $ base resistor times 5.455
+* Each resistor is drawn as equal 0.5 um strips in series. The segment lengths allow
+* for the contact resistance of every head, which does not scale with length, so
+* each total and the ratio hold as for the transconductor's strips.
+xbase1 vdd base_1 vdd rppd w=0.5u l=12.395u $ base resistor times 5.455, segment 1 of 2
+xbase2 base_1 source vdd rppd w=0.5u l=12.395u $ base resistor times 5.455, segment 2 of 2
 xswitch3 top3 trim_b3 vdd vdd sg13_lv_pmos w=3.67u l=0.13u ng=1 as=1.248p ad=1.248p ps=8.02u pd=8.02u $ branch switch width over 5.455
-xbranch3 top3 source vdd rppd w=0.5u l=44.83u $ branch resistor times 5.455
+xbranch3_1 top3 branch3_1 vdd rppd w=0.5u l=11.005u $ branch resistor times 5.455, segment 1 of 4
+xbranch3_2 branch3_1 branch3_2 vdd rppd w=0.5u l=11.005u $ branch resistor times 5.455, segment 2 of 4
+xbranch3_3 branch3_2 branch3_3 vdd rppd w=0.5u l=11.005u $ branch resistor times 5.455, segment 3 of 4
+xbranch3_4 branch3_3 source vdd rppd w=0.5u l=11.005u $ branch resistor times 5.455, segment 4 of 4
 xswitch2 top2 trim_b2 vdd vdd sg13_lv_pmos w=1.83u l=0.13u ng=1 as=0.622p ad=0.622p ps=4.34u pd=4.34u $ branch switch width over 5.455
-xbranch2 top2 source vdd rppd w=0.5u l=89.67u $ branch resistor times 5.455
+xbranch2_1 top2 branch2_1 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 1 of 8
+xbranch2_2 branch2_1 branch2_2 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 2 of 8
+xbranch2_3 branch2_2 branch2_3 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 3 of 8
+xbranch2_4 branch2_3 branch2_4 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 4 of 8
+xbranch2_5 branch2_4 branch2_5 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 5 of 8
+xbranch2_6 branch2_5 branch2_6 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 6 of 8
+xbranch2_7 branch2_6 branch2_7 vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 7 of 8
+xbranch2_8 branch2_7 source vdd rppd w=0.5u l=10.97u $ branch resistor times 5.455, segment 8 of 8
 xswitch1 top1 trim_b1 vdd vdd sg13_lv_pmos w=0.92u l=0.13u ng=1 as=0.313p ad=0.313p ps=2.52u pd=2.52u $ branch switch width over 5.455
-xbranch1 top1 source vdd rppd w=0.5u l=179.51u $ branch resistor times 5.455
+xbranch1_1 top1 branch1_1 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 1 of 16
+xbranch1_2 branch1_1 branch1_2 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 2 of 16
+xbranch1_3 branch1_2 branch1_3 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 3 of 16
+xbranch1_4 branch1_3 branch1_4 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 4 of 16
+xbranch1_5 branch1_4 branch1_5 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 5 of 16
+xbranch1_6 branch1_5 branch1_6 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 6 of 16
+xbranch1_7 branch1_6 branch1_7 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 7 of 16
+xbranch1_8 branch1_7 branch1_8 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 8 of 16
+xbranch1_9 branch1_8 branch1_9 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 9 of 16
+xbranch1_10 branch1_9 branch1_10 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 10 of 16
+xbranch1_11 branch1_10 branch1_11 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 11 of 16
+xbranch1_12 branch1_11 branch1_12 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 12 of 16
+xbranch1_13 branch1_12 branch1_13 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 13 of 16
+xbranch1_14 branch1_13 branch1_14 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 14 of 16
+xbranch1_15 branch1_14 branch1_15 vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 15 of 16
+xbranch1_16 branch1_15 source vdd rppd w=0.5u l=10.965u $ branch resistor times 5.455, segment 16 of 16
 xswitch0 top0 trim_b0 vdd vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 as=0.156p ad=0.156p ps=1.6u pd=1.6u $ branch switch width over 5.455
-xbranch0 top0 source vdd rppd w=0.5u l=357.22u $ branch resistor times 5.455
+xbranch0_1 top0 branch0_1 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 1 of 32
+xbranch0_2 branch0_1 branch0_2 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 2 of 32
+xbranch0_3 branch0_2 branch0_3 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 3 of 32
+xbranch0_4 branch0_3 branch0_4 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 4 of 32
+xbranch0_5 branch0_4 branch0_5 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 5 of 32
+xbranch0_6 branch0_5 branch0_6 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 6 of 32
+xbranch0_7 branch0_6 branch0_7 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 7 of 32
+xbranch0_8 branch0_7 branch0_8 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 8 of 32
+xbranch0_9 branch0_8 branch0_9 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 9 of 32
+xbranch0_10 branch0_9 branch0_10 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 10 of 32
+xbranch0_11 branch0_10 branch0_11 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 11 of 32
+xbranch0_12 branch0_11 branch0_12 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 12 of 32
+xbranch0_13 branch0_12 branch0_13 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 13 of 32
+xbranch0_14 branch0_13 branch0_14 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 14 of 32
+xbranch0_15 branch0_14 branch0_15 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 15 of 32
+xbranch0_16 branch0_15 branch0_16 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 16 of 32
+xbranch0_17 branch0_16 branch0_17 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 17 of 32
+xbranch0_18 branch0_17 branch0_18 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 18 of 32
+xbranch0_19 branch0_18 branch0_19 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 19 of 32
+xbranch0_20 branch0_19 branch0_20 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 20 of 32
+xbranch0_21 branch0_20 branch0_21 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 21 of 32
+xbranch0_22 branch0_21 branch0_22 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 22 of 32
+xbranch0_23 branch0_22 branch0_23 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 23 of 32
+xbranch0_24 branch0_23 branch0_24 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 24 of 32
+xbranch0_25 branch0_24 branch0_25 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 25 of 32
+xbranch0_26 branch0_25 branch0_26 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 26 of 32
+xbranch0_27 branch0_26 branch0_27 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 27 of 32
+xbranch0_28 branch0_27 branch0_28 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 28 of 32
+xbranch0_29 branch0_28 branch0_29 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 29 of 32
+xbranch0_30 branch0_29 branch0_30 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 30 of 32
+xbranch0_31 branch0_30 branch0_31 vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 31 of 32
+xbranch0_32 branch0_31 source vdd rppd w=0.5u l=10.9u $ branch resistor times 5.455, segment 32 of 32
 xreplica vcm vcm source source sg13_lv_pmos w=10u l=0.2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ two fingers of the input pair
 xcopy copy vcm source source sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ counted in the 5.455 ratio
 xcopy_cascode nbias vcm copy copy sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ wide, holds the copy drain to vcm
@@ -59,27 +117,4 @@ xdrop_n level_n level_n follow_n follow_n sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74
 xref_n gate_n gate_n level_n level_n sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ reference diode of the pair
 xsettle_nn inn settle vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on at slow with vcm mid-rail
 xsettle_pn inn settle_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vdd while disabled
-
-* ESTIMATED WIRE LOADS
-cw_source source vss 5f $ estimated wire load
-cw_copy copy vss 2f $ estimated wire load
-cw_top3 top3 vss 2f $ estimated wire load
-cw_top2 top2 vss 2f $ estimated wire load
-cw_top1 top1 vss 2f $ estimated wire load
-cw_top0 top0 vss 2f $ estimated wire load
-cw_nbias nbias vss 5f $ estimated wire load
-cw_pbias pbias vss 5f $ estimated wire load
-cw_gate_p gate_p vss 2f $ estimated wire load
-cw_gate_n gate_n vss 2f $ estimated wire load
-cw_middle_p middle_p vss 2f $ estimated wire load
-cw_middle_n middle_n vss 2f $ estimated wire load
-cw_follow_p follow_p vss 2f $ estimated wire load
-cw_follow_n follow_n vss 2f $ estimated wire load
-cw_level_p level_p vss 2f $ estimated wire load
-cw_level_n level_n vss 2f $ estimated wire load
-cw_trim_b0 trim_b0 vss 3f $ estimated wire load
-cw_trim_b1 trim_b1 vss 3f $ estimated wire load
-cw_trim_b2 trim_b2 vss 3f $ estimated wire load
-cw_trim_b3 trim_b3 vss 3f $ estimated wire load
-cw_settle_b settle_b vss 3f $ estimated wire load
 .ends bias

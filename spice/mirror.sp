@@ -9,7 +9,14 @@ xgate_clamp gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * INPUT, 15 UNITS
 * The reference current across the resistor sets the cascode gates 0.25 V
 * above the mirror gate, so every mirror drain sits near 0.2 V whatever vcm.
-xshift iref gate vss rppd w=0.5u l=97.0u $ 50 kOhm, 0.25 V at 5 uA
+* It is drawn as six series segments. Every segment carries its own two heads, so
+* each is a little shorter than a sixth of 97 um and the total stays 49.4 kOhm.
+xshift0 iref shift1 vss rppd w=0.5u l=15.935u $ 49.4 kOhm in all, 0.25 V at 5 uA
+xshift1 shift1 shift2 vss rppd w=0.5u l=15.935u $ series segment
+xshift2 shift2 shift3 vss rppd w=0.5u l=15.935u $ series segment
+xshift3 shift3 shift4 vss rppd w=0.5u l=15.935u $ series segment
+xshift4 shift4 shift5 vss rppd w=0.5u l=15.935u $ series segment
+xshift5 shift5 gate vss rppd w=0.5u l=15.935u $ series segment
 xinput_cascode gate iref drain vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ same density as the output cascode
 xdiode drain gate vss vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u $ 15 units of 0.5/4 um
 
@@ -29,15 +36,4 @@ xswitch1 sum freq_trim1 drain1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 xswitch2 sum freq_trim2 drain2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its branch
 xswitch3 sum freq_trim3 drain3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ scaled with its branch
 xoutput_cascode irep iref sum vss sg13_lv_nmos w=16.8u l=0.5u ng=16 as=5.712p ad=5.712p ps=44.48u pd=44.48u $ 63 units over 15 of the input cascode, typical code 7.5
-
-* ESTIMATED WIRE LOADS
-cw_gate gate vss 10f $ estimated wire load
-cw_drain drain vss 2f $ estimated wire load
-cw_sum sum vss 5f $ estimated wire load
-cw_en_b en_b vss 2f $ estimated wire load
-cw_base base vss 3f $ estimated wire load
-cw_drain0 drain0 vss 2f $ estimated wire load
-cw_drain1 drain1 vss 2f $ estimated wire load
-cw_drain2 drain2 vss 2f $ estimated wire load
-cw_drain3 drain3 vss 2f $ estimated wire load
 .ends mirror
