@@ -10,7 +10,8 @@ REFERENCE_CURRENT = 5e-6  # into iref, drawn from vdd on the chip
 # The run starts at the operating point, and the rings run steadily within 60 ns, so
 # the window opens at 0.1 us.
 REST = 0.1e-6
-WAVES = ("i_board", "phase_p0", "phase_n0")
+BLOCKS = ("gm", "mirror", "bias", "rp", "rn")
+WAVES = ("i_board",) + tuple(f"i_{block}" for block in BLOCKS) + ("phase_p0", "phase_n0")
 
 
 def analog_power(time, columns, vdd):
@@ -31,18 +32,36 @@ def analog_power(time, columns, vdd):
     return (current + REFERENCE_CURRENT) * vdd, freq
 
 
+def block_power(time, columns, vdd):
+    """Mean power of each block's vdd pin over the same window, in W.
+
+    The ammeters run from the packaged vdd into each block, so a block that draws
+    current reads positive. The rings' vdd pins feed their level shifters alone, and
+    the transconductor's feeds both rings' oscillators through the degeneration.
+    """
+    start, stop = REST, time[-1]
+    power = {block: measure.average(time, columns[f"i_{block}"], start, stop) * vdd
+             for block in BLOCKS}
+    if min(power.values()) <= 0:
+        raise measure.MeasureError("a block draws no current from its supply")
+    return {"transconductor_rings": power["gm"], "shifters": power["rp"] + power["rn"],
+            "mirror": power["mirror"], "bias": power["bias"], "reference": REFERENCE_CURRENT * vdd}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, columns = spice.read_columns(folder / "waves.txt", WAVES)
-    analog, freq = analog_power(time, columns, vdd)
-    analog *= 1e6
-    for ring, value in freq.items():
-        print(f"freq_{ring}_mhz = {value / 1e6:.6g}")
-    print(f"analog_uw = {analog:.6g}")
     logic = reported_power()
+    for suffix, label in (("", ""), ("_trimmed", "trimmed_")):
+        time, columns = spice.read_columns(folder / f"waves{suffix}.txt", WAVES)
+        analog, freq = analog_power(time, columns, vdd)
+        for ring, value in freq.items():
+            print(f"{label}freq_{ring}_mhz = {value / 1e6:.6g}")
+        for block, value in block_power(time, columns, vdd).items():
+            print(f"{label}{block}_uw = {value * 1e6:.6g}")
+        print(f"{label}analog_uw = {analog * 1e6:.6g}")
+        print(f"{label}total_uw = {analog * 1e6 + logic:.6g}")
     print(f"logic_uw = {logic:.6g}")
-    print(f"total_uw = {analog + logic:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
-Analog supply power of the channel at rest
+Analog supply power of the channel at rest, whole and by block
 
 .include parts.sp
-.include ../spice/channel.sp
 
 * FIXED CODES
+* The row is held at frequency code 15, the most mirror current, so no trimmed part
+* draws more. A second run at code 8, the code that the production trim picks at
+* typical, gives the power of a trimmed part.
 .param gain_code=8 $ the rest current does not depend on it, so the nominal code
-.param freq_code=15 $ most mirror current, so no trimmed part draws more
+.param freq_code=15
 
 * SUPPLIES
 vboard board_vdd 0 {vdd}
@@ -34,7 +36,7 @@ xen en_pattern en vdd_logic 0 logic_driver
 vsettle settle_pattern 0 0
 xsettle settle_pattern settle vdd_logic 0 logic_driver
 * Each ring is held at node0 for the operating point only, so it starts at once.
-.ic v(xchannel.xrp.node0)=0 v(xchannel.xrn.node0)=0
+.ic v(xrp.node0)=0 v(xrn.node0)=0
 
 * MICROPHONE
 vmic_p mic_p 0 0
@@ -42,12 +44,25 @@ vmic_n mic_n 0 0
 cmic_p mic_p inp 2p
 cmic_n mic_n inn 2p
 
-* CHANNEL
-xchannel inp inn iref en settle gain_trim0 gain_trim1 gain_trim2 gain_trim3
-+ freq_trim0 freq_trim1 freq_trim2 freq_trim3
-+ phase_p0 phase_p1 phase_p2 phase_p3 phase_p4 phase_p5 phase_p6 phase_p7 phase_p8 phase_p9 phase_p10
-+ phase_n0 phase_n1 phase_n2 phase_n3 phase_n4 phase_n5 phase_n6 phase_n7 phase_n8 phase_n9 phase_n10
-+ vdd vss channel
+* CHANNEL, BLOCK BY BLOCK
+* The channel's blocks as in spice/channel.sp, each fed from the packaged vdd through
+* its own zero-volt source, which reads its share of the supply current.
+vsupply_gm vdd vdd_gm 0
+vsupply_mirror vdd vdd_mirror 0
+vsupply_bias vdd vdd_bias 0
+vsupply_rp vdd vdd_rp 0
+vsupply_rn vdd vdd_rn 0
+xgm inp inn ring_p ring_n gain_trim0 gain_trim1 gain_trim2 gain_trim3 en vdd_gm vss transconductor
+xrp ring_p phase_p0 phase_p1 phase_p2 phase_p3 phase_p4 phase_p5 phase_p6 phase_p7 phase_p8 phase_p9 phase_p10 en vdd_rp vss ring
+xrn ring_n phase_n0 phase_n1 phase_n2 phase_n3 phase_n4 phase_n5 phase_n6 phase_n7 phase_n8 phase_n9 phase_n10 en vdd_rn vss ring
+xmirror iref freq_trim0 freq_trim1 freq_trim2 freq_trim3 en irep vdd_mirror vss mirror
+xbias irep inp inn vcm gain_trim0 gain_trim1 gain_trim2 gain_trim3 settle en vdd_bias vss bias
+cw_ring_p ring_p vss 20f $ as in the channel
+cw_ring_n ring_n vss 20f
+cw_inp inp vss 5f
+cw_inn inn vss 5f
+cw_vcm vcm vss 10f
+cw_irep irep vss 10f
 
 * CAPTURE LOADS
 xload_p0 phase_p0 vdd_logic 0 capture_load
@@ -73,10 +88,14 @@ xload_n8 phase_n8 vdd_logic 0 capture_load
 xload_n9 phase_n9 vdd_logic 0 capture_load
 xload_n10 phase_n10 vdd_logic 0 capture_load
 
-.save i(vboard) v(phase_p0) v(phase_n0)
+.save i(vboard) i(vsupply_gm) i(vsupply_mirror) i(vsupply_bias) i(vsupply_rp) i(vsupply_rn) v(phase_p0) v(phase_n0)
 
 .control
 tran 1n 500n 0 0.5n
-wrdata waves.txt i(vboard) v(phase_p0) v(phase_n0)
+wrdata waves.txt i(vboard) i(vsupply_gm) i(vsupply_mirror) i(vsupply_bias) i(vsupply_rp) i(vsupply_rn) v(phase_p0) v(phase_n0)
+alterparam freq_code=8
+reset
+tran 1n 500n 0 0.5n
+wrdata waves_trimmed.txt i(vboard) i(vsupply_gm) i(vsupply_mirror) i(vsupply_bias) i(vsupply_rp) i(vsupply_rn) v(phase_p0) v(phase_n0)
 .endc
 .end

@@ -229,11 +229,19 @@ end and the extracted ring.
   to 1.13 uVrms against the 1.2 uV share. Without enough dither the error
   still keeps some pattern, so the figure moves by several percent with the
   rest frequency and the sweep's grid.
+- Before the latency was fixed at the RTL's two edges, the error took the
+  latency that left every word within two steps of the unquantized count.
+  Every lag passed, because the count moves little from one sample to the
+  next, so the search took the first lag and read 25 uVrms. The latency is
+  now the RTL's, and ``tests/test_model.py`` holds that a wrong latency fails
+  the two-step check.
 - Both halves take the P half's figures, so the model holds no mismatch
   (``linearity_mismatch`` and ``offset_mismatch`` cover it on transistors).
-  The bench runs at the codes that the production trim picks at each process
-  rather than searching again, because a search would cost three
-  half-channel runs at each of the nine corner and temperature runs.
+  The bench first ran at the codes that a CI run of the rest-frequency bench
+  had picked, copied in as constants, which went stale with any change of the
+  trim or of a circuit. It now runs the production trim search itself at the
+  corner's process. The probes start at the operating point and are short
+  (0.4, 0.4 and 0.6 us), so the search adds about two CPU-minutes a run.
 - The model's gain lies within 0.02 to 0.91 % of the transistors' at every
   corner and temperature. The total noise is 39.6 to 76.0 uVrms, all but a
   few uV of it the front end, and the A-weighted SNR at 12 mVrms is 45.4 to

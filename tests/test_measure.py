@@ -336,6 +336,10 @@ def power_waves(current, rings_running=True, stop=0.5e-6):
     ripple = 20e-6 * np.sin(2 * np.pi * 30e6 * time)
     # the rings start at 50 ns, inside the REST that the window leaves out
     columns = {"i_board": np.where(time < 50e-9, -1e-3, current + ripple)}
+    # each block's share of the supply, all different so that a swap shows
+    for block, share in (("gm", 200e-6), ("mirror", 11e-6), ("bias", 7e-6), ("rp", 13e-6),
+                         ("rn", 19e-6)):
+        columns[f"i_{block}"] = np.where(time < 50e-9, 1e-3, share + ripple / 10)
     for ring, freq in (("p", 30e6), ("n", 31e6)):
         columns[f"phase_{ring}0"] = (square(time, freq * time) if rings_running
                                      else np.full(time.size, 0.19))
@@ -356,6 +360,25 @@ def test_power_with_a_ring_at_rest_fails():
     from benches import power
     with pytest.raises(MeasureError):
         power.analog_power(*power_waves(-250e-6, rings_running=False), VDD)
+
+
+def test_power_by_block():
+    from benches import power
+    time, columns = power_waves(-250e-6)
+    blocks = power.block_power(time, columns, VDD)
+    assert blocks["transconductor_rings"] == pytest.approx(200e-6 * VDD, rel=2e-3)
+    assert blocks["shifters"] == pytest.approx(32e-6 * VDD, rel=2e-3)
+    assert blocks["mirror"] == pytest.approx(11e-6 * VDD, rel=2e-3)
+    assert blocks["bias"] == pytest.approx(7e-6 * VDD, rel=2e-3)
+    assert blocks["reference"] == pytest.approx(5e-6 * VDD)
+
+
+def test_power_of_a_block_that_draws_nothing_fails():
+    from benches import power
+    time, columns = power_waves(-250e-6)
+    columns["i_bias"] = -columns["i_bias"]
+    with pytest.raises(MeasureError):
+        power.block_power(time, columns, VDD)
 
 
 def test_power_of_a_run_shorter_than_its_rest_fails():
