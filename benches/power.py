@@ -42,7 +42,8 @@ def block_power(time, columns, vdd):
     start, stop = REST, time[-1]
     power = {block: measure.average(time, columns[f"i_{block}"], start, stop) * vdd
              for block in BLOCKS}
-    if min(power.values()) <= 0:
+    # the mirror's own vdd feeds one inverter, and its current comes from the bias
+    if min(power["gm"], power["rp"], power["rn"], power["bias"]) <= 0:
         raise measure.MeasureError("a block draws no current from its supply")
     return {"transconductor_rings": power["gm"], "shifters": power["rp"] + power["rn"],
             "mirror": power["mirror"], "bias": power["bias"], "reference": REFERENCE_CURRENT * vdd}

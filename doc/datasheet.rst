@@ -125,6 +125,34 @@ The benches drive the logic pins from inverter pairs on their own supply,
 feed ``clk`` through 50 Ohm with 1 ns edges and ``iref`` from a PMOS current
 source, and read ``data`` and ``valid`` at each clk falling edge.
 
+Supply network
+~~~~~~~~~~~~~~
+
+Every figure in this datasheet assumes the supply network below, which is the
+chip's side of the integration and not part of the IP. The whole-channel
+benches feed ``vdd`` and ``vss`` through it (``package`` in
+``benches/parts.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Element
+     - Requirement
+   * - Supply
+     - 1.08 to 1.32 V at the board
+   * - Bond wire and lead, each of ``vdd`` and ``vss``
+     - at most 0.3 Ohm and 1 nH
+   * - On-die decoupling between ``vdd`` and ``vss``
+     - 73 pF of MIM capacitance: 5.4 pF bare for the fastest edges, and
+       68 pF behind an rppd of about 6.6 Ohm that damps the resonance of the
+       bond inductance with the capacitance (peak impedance 7.7 Ohm)
+
+The two rings draw their current from the same ``vdd`` at nearly the same
+frequency, so the decoupling also sets how strongly they can pull each
+other. The linearity staircase, which includes 0 and +-10 mV, runs through
+this network.
+
 Normal operation
 ----------------
 
@@ -212,10 +240,22 @@ order below, and then held over supply and temperature. ``osscar/trim.py``
 runs the same search on the transistor benches, with ring frequencies read
 from the transient instead of test-mode sums.
 
+#. Wait. The inputs must have settled to their operating point before any
+   sum is read, because the gate current lifts each input above vcm by 8 to
+   15 mV over the corners, with the input node's time constant of 0.64 to
+   1.6 ms, and the ring current is about 4 % lower there than with the inputs
+   at vcm. Read the first sum at least 10 ms after ``settle`` falls, which is
+   six time constants at the slowest corner.
 #. Frequency code. With gain code 8, no input, ``test_mode`` high and
    ``ring_select`` low, read the P ring's sum at frequency codes 4 and 12.
    Each sum gives f = sum x 3 MHz / 352. Interpolate linearly between the
-   two codes to 30 MHz, round, and clip to 0 to 15.
+   two codes. The target at 27 C is 29.48 MHz, the frequency whose -20 and
+   85 C ends lie equally far inside the 25.5 to 34.5 MHz window, with the
+   ring's frequency at -20 C and at 85 C over that at 27 C taken as 0.929 and
+   1.106 (characterised at typical). Of the two codes around the target,
+   take the one whose predicted ends, its interpolated frequency times each
+   ratio, leave the larger worst-case margin to the window, clipped to 0 to
+   15.
 #. Gain code. At the chosen frequency code and gain code 8, set the source
    of ``inp`` to +0.1 V and then to -0.1 V from its rest level, and read a
    P ring sum at each level. The gain at the source is the frequency at

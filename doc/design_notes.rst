@@ -362,6 +362,18 @@ Quantizer and flow
   and 4x buffers took logic power from 279 to 205 uW.
 - The ``rst_n`` maximum-delay constraint first counted the input delay and
   showed -57 ns. It now allows the input delay plus 5 ns.
+- At frequency code 15 the channel drew 686 uW against the 700 uW limit, and
+  the logic's 209 uW was twice its budget. Each register clocked by a ring
+  costs about 1.9 uW at 30 MHz, against about 0.2 uW on the 3 MHz clk, so the
+  two-register reset synchroniser of each ring domain and its share of the
+  ring clock tree cost more than their function was worth. The ring counters
+  now leave reset on the clk-domain reset, asynchronously to phase 0: from
+  reset only ``counter_a[0]`` can change on the first edge, so a release next
+  to an edge gives a count of 0 or 1, both valid, and B copies a settled A
+  half a ring period later. The routed report went from 209 to 195.5 uW, and
+  the rst_n constraint to the ring clocks gave way to a false path from clk
+  to the ring clocks (``flow`` with the slack and violation checks, run by
+  hand before it was committed).
 - Icarus returned wrong values of ``$countones`` in the nearest-state decoder.
   A bench that sends all 2048 patterns through the decoder got two of them
   wrong (0 and 11001100110) in every one of 100 runs, with two different
@@ -407,6 +419,22 @@ Benches
   frequency read 21 MHz instead of 27 MHz. The bias settles about 1 us after
   ``en``; the trim now releases ``settle`` at 1.1 us, and the channel's own
   sequence releases it 1.33 us after ``en``.
+- Every whole-channel bench first started at ``en`` and measured within a
+  few microseconds of the settle release, with the inputs still at vcm. At
+  its operating point the gate current lifts each input by 8 to 15 mV, which
+  the input node reaches only after milliseconds, and the rings then run
+  about 4 % slower. The benches that depend on the rest current (the trim
+  probes, ``rest_frequency``, ``channel``, ``test_count``, ``power``, the
+  model's transistor gain) and ``linearity`` now start with ``en`` high and
+  ``settle`` low, so the transient begins at the operating point, and
+  ``startup`` alone starts from ``en``. The first such runs of the whole
+  channel spent minutes in ngspice's transient operating point after gmin
+  and source stepping failed, because two rings at their equilibrium share
+  the supply. Each ring is now held at one node for the operating point
+  only. The held ring carries its current through the stage that drives that
+  node, at a ring supply about 10 mV from its running mean, so the input
+  gates see their running drain voltage, and the ring starts at once. The
+  trim probes went from 1.5 us to 0.4 us.
 - The whole-channel benches first held ``rst_n`` low from the start and
   released it before the first clk edge. Icarus then saw neither a falling
   edge nor a clk edge during reset, so no register was ever reset and every
