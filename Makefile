@@ -78,10 +78,14 @@ signoff: venv rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; result=$$?; \
+	    times > build/logs/cpu_$$name.txt; exit $$result ) & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "CPU time of signoff/$$name.toml: $$(awk -f .ci/cpu_minutes.awk build/logs/cpu_$$name.txt) minutes"; \
+	done; \
 	exit $$status
 
 # CROSSED CORNERS

@@ -217,3 +217,136 @@ logic.
      - ``tests/test_logic_repeat.py``: every pattern through the decoder
        against the model, and the logic bench three times from one binary
        with the same words each time
+
+Review of the second landing
+----------------------------
+
+The landed design was read and run at typical and slow, its front end over
+eight mismatch seeds, and a clean clone's CI was run with an empty HOME.
+M1 to M11 are on the landed design. P1 to P5 come from a review of the
+revised plan alone. M6, M9, M11 and P1 to P3 belong to the second input-node
+design and wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The ring's rest-frequency row needs the transconductor, mirror and
+       bias, which were schematics, so signoff held it to the schematic.
+     - serious
+     - The transconductor, mirror and bias are drawn and extracted, each with
+       its own configuration of kind analog and one row on the block alone.
+       Every block in ``signoff/osscar.toml`` is simulated from its layout.
+     - ``signoff/transconductor.toml`` (``rest_input_level``),
+       ``signoff/mirror.toml`` (``trim_current_step``), ``signoff/bias.toml``
+       (``input_dc_error``), and ``rest_frequency`` in ``signoff/ring.toml``
+       on extracted netlists only
+   * - M2
+     - Every bench measured the rings within microseconds of the settle
+       release, with the inputs at vcm instead of 8 to 15 mV above it, so the
+       rings ran about 3 % fast against the settled part.
+     - serious
+     - The benches that depend on the rest current start with ``en`` high and
+       ``settle`` low, so the transient begins at the front end's operating
+       point. The datasheet's trim procedure waits 10 ms after the settle
+       release.
+     - the trim probes, ``rest_frequency``, ``channel``, ``test_count``,
+       ``power``, ``linearity`` and the model's gain run; ``startup`` still
+       starts from ``en``
+   * - M3
+     - The trim aimed at 30 MHz at 27 C, which left 0.8 MHz at fast and 85 C.
+     - serious
+     - The trim aims at 29.48 MHz, where the characterised -20 and 85 C ends
+       lie equally far inside the window, and takes the neighbouring code
+       with the larger worst-case margin.
+     - project row ``rest_frequency_margin`` (1.0 MHz inside each limit at
+       every corner and temperature); ``tests/test_trim.py``
+   * - M4
+     - 686 uW at frequency code 15 against 700 uW, with the logic at twice
+       its budget.
+     - serious
+     - The ring counters leave reset on the clk domain without a ring-domain
+       synchroniser, which took the routed logic from 209 to 195.5 uW. The
+       datasheet gives the split by block and the power at the trimmed code.
+     - ``power`` (per-block supply currents, code 15 and the typical trimmed
+       code) and the routed report of ``flow``
+   * - M5
+     - The supply network behind every figure was not stated.
+     - moderate
+     - The datasheet states the leads, the decoupling and the supply range as
+       the chip's side of the integration.
+     - the datasheet's supply network table, which is ``package`` in
+       ``benches/parts.sp``
+   * - M6
+     - Supply rejection is 12 to 21 dB at 217 Hz and nothing measures it.
+     - serious
+     - Waits for the second input-node design, which lowers the input
+       corner, and its supply-rejection rows.
+     - not covered yet; ``signoff/pending``
+   * - M7
+     - The model bench ran at codes copied from a CI run.
+     - moderate
+     - The model bench runs the production trim search at its own corner.
+     - ``model`` prints the codes that it picked
+   * - M8
+     - CI took 63 minutes, and three more drawn blocks add to it.
+     - moderate
+     - The trim probes, ``rest_frequency``, ``power`` and ``linearity`` start
+       at the operating point and lose their settling time, the channel reads
+       the first two valid words, and the mirror fault moved to the mirror's
+       own short row. Each configuration's CPU budget is in
+       ``doc/cpu_time.rst``.
+     - ``.ci/run`` prints its CPU time
+   * - M9
+     - The pseudo-resistor sets the noise, the input corner and the
+       distortion at 100 Hz.
+     - serious
+     - Waits for the second input-node design.
+     - not covered yet; ``signoff/pending``
+   * - M10
+     - ``make`` on a fresh clone stopped after the flow, because nothing
+       built the layout before the channel run.
+     - serious
+     - Every target that simulates depends on the extracted views, and the
+       long steps say what they do.
+     - ``make`` on a clean clone
+   * - M11
+     - At ff, 1.08 V and 85 C the input DC error is 25 mV against 20 mV.
+     - moderate
+     - Waits for the second input-node design, whose budgets are checked at
+       the crossed corners.
+     - not covered yet; ``signoff/pending``
+   * - P1
+     - A supply-rejection row from static runs would see only the DC path.
+     - serious
+     - Waits for the second input-node design (an .ac run with the gates
+       held through the source capacitance).
+     - not covered yet
+   * - P2
+     - A filtered cancelling source would arrive milliseconds after the
+       settle release.
+     - serious
+     - Waits for the second input-node design.
+     - not covered yet
+   * - P3
+     - The DC-error budget ignored the conductance's spread.
+     - serious
+     - Waits for the second input-node design.
+     - not covered yet
+   * - P4
+     - An aim of 1.4 MHz for the rest-frequency margin left no room.
+     - moderate
+     - The aim is 1.0 MHz inside each limit.
+     - project row ``rest_frequency_margin``
+   * - P5
+     - The power and CI budgets were already exceeded.
+     - moderate
+     - The power table follows the measured split with the named saving, and
+       each configuration has a CPU budget.
+     - ``power``; ``doc/cpu_time.rst``
