@@ -1,7 +1,8 @@
 import argparse
 from pathlib import Path
 
-from draw import TRACK, Drawing, Mos, resistor_row, tap_column, tap_strip
+from draw import (MIM_PLATE, TOP_VIA, TOP_WIDTH, TRACK, Drawing, Mim, Mos, resistor_row,
+                  tap_column, tap_strip)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -40,6 +41,10 @@ FOLLOW_RISER_X = 20.22
 FOLLOW_TAP_X = 13.0
 VCM_TRACK = 22.5
 INPUT_TRACK = 20.17
+CAP_X = 16.3                    # MIM of each middle node, over the side's source units
+CAP_Y = 16.78
+CAP_SIDE = 1.25
+MIDDLE_RISER_X = 16.2           # middle node up to TopMetal1, between the gate riser and the pair
 
 REPLICA_X0 = -3.0
 COPY_X0 = -1.14
@@ -99,6 +104,14 @@ def stack(d, x, y):
     d.via("Via1", x, y)
     d.square("Metal2", x, y, 0.4)
     d.via("Via2", x, y)
+
+
+def upper_stack(d, x, y):
+    """Vias from Metal3 at (x, y) up to Metal5, with Metal3 and Metal4 pads."""
+    d.square("Metal3", x, y, 0.4)
+    d.via("Via3", x, y)
+    d.square("Metal4", x, y, 0.4)
+    d.via("Via4", x, y)
 
 
 def drain_patch(d, device, x, top):
@@ -221,6 +234,8 @@ def draw_loop(side, input_name):
     stack(side, drain, drain_y)
     vline(side, "Metal3", drain, drain_y, SINK_ROWS * SINK_PITCH + 0.2)
     stack(side, drain, SINK_ROWS * SINK_PITCH + 0.2)   # down to the top sink row's tap
+    draw_cap(side, drop_bar, drain)
+
     tap_y = sum(FOLLOW_TAP) / 2
     stack(side, FOLLOW_TAP_X, tap_y)
     vline(side, "Metal3", FOLLOW_TAP_X, tap_y, FOLLOW_TRACK)
@@ -265,6 +280,23 @@ def draw_loop(side, input_name):
     side.pin("Metal2", input_name, EDGE - 0.6, INPUT_TRACK - 0.15, EDGE, INPUT_TRACK + 0.15)
     hline(side, "Metal2", 0.0, SETTLE_N_X0 + 0.62, VCM_TRACK)
     return switches
+
+
+def draw_cap(side, middle_y, vss_x):
+    """MIM from the middle node (top plate) to vss (Metal5 plate), below the pair."""
+    cap = Mim(side, CAP_X, CAP_Y, CAP_SIDE)
+
+    # plate out to the follower's drain riser, which is at vss
+    side.box("Metal5", vss_x - 0.18, cap.bottom - MIM_PLATE, cap.left, cap.top + MIM_PLATE)
+    upper_stack(side, vss_x, CAP_Y)
+
+    # middle node from its Metal1 run up to the top plate
+    stack(side, MIDDLE_RISER_X, middle_y)
+    upper_stack(side, MIDDLE_RISER_X, middle_y)
+    side.square("Metal5", MIDDLE_RISER_X, middle_y, 0.62)
+    side.square("TopVia1", MIDDLE_RISER_X, middle_y, TOP_VIA)
+    reach = TOP_VIA / 2 + 0.42      # TopMetal1 beyond the centre of each via (TV1.d)
+    side.box("TopMetal1", CAP_X - TOP_WIDTH / 2, CAP_Y - reach, CAP_X + TOP_WIDTH / 2, middle_y + reach)
 
 
 def draw_centre(d):

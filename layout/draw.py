@@ -253,3 +253,30 @@ def resistor_row(drawing, x0, y0, l, count, pitch=0.8, w=RPPD_WIDTH):
     for layer in ("pSD", "EXTBlock"):
         drawing.box(layer, x0 - RPPD_IMPLANT, strips[0].bottom, right + RPPD_IMPLANT, strips[0].top)
     return strips
+
+
+# MIM LAYERS AND RULES (um)
+LAYERS.update({"Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0), "Vmim": (129, 0),
+               "TopVia1": (125, 0), "TopMetal1": (126, 0)})
+MIM_PLATE = 0.60                # Metal5 beyond the MIM (MIM.c)
+TOP_VIA = 0.42                  # TopVia1 and Vmim, one size only (TV1.a)
+MIM_VIA_ENCLOSURE = 0.36        # MIM around a Vmim (MIM.d)
+TOP_WIDTH = 1.64                # TopMetal1 (TM1.a), also wide enough to enclose a TopVia1 by 0.42
+
+
+class Mim:
+    """One cap_cmim of side a centred on (x, y): the MIM, one Vmim at its centre and
+    the Metal5 bottom plate. The top plate's TopMetal1 is left to the block.
+    """
+
+    def __init__(self, drawing, x, y, a):
+        if a < 2 * MIM_VIA_ENCLOSURE + TOP_VIA - 1e-9:
+            raise ValueError(f"a {a} um MIM has no room for its Vmim")
+        half = a / 2
+        drawing.box("MIM", x - half, y - half, x + half, y + half)
+        drawing.square("Vmim", x, y, TOP_VIA)
+        drawing.box("Metal5", x - half - MIM_PLATE, y - half - MIM_PLATE,
+                    x + half + MIM_PLATE, y + half + MIM_PLATE)
+        self.x, self.y, self.a = x, y, a
+        self.left, self.right = x - half, x + half
+        self.bottom, self.top = y - half, y + half

@@ -14,6 +14,7 @@ from pathlib import Path
 
 TRANSISTOR = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", re.IGNORECASE)
 RESISTOR = re.compile(r"^x\S*\s+\S+\s+\S+\s+\S+\s+(rppd|rhigh|rsil)\s+(.*)$", re.IGNORECASE)
+KIT_CAPACITOR = re.compile(r"^x\S*\s+\S+\s+\S+\s+(cap_cmim|cap_rfcmim)\s+(.*)$", re.IGNORECASE)
 # signoff's extraction ties each resistor body to ground through 1e15 Ohm
 BODY_TIE = re.compile(r"^r\S*\s+\S+\s+0\s+1e15$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^c\S*\s+\S+\s+\S+\s+\S+$", re.IGNORECASE)
@@ -147,6 +148,13 @@ def merge(text, names=None):
                 groups[key] = {"m": 0, "values": values}
                 kept.append(key)
             groups[key]["m"] += 1
+            continue
+        match = KIT_CAPACITOR.match(stripped)
+        if match:
+            # a MIM stays as drawn, top plate first
+            values = parameters(match.group(2))
+            number(values["w"]), number(values["l"])
+            kept.append(line)
             continue
         if BODY_TIE.match(stripped):
             kept.append(line)

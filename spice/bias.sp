@@ -106,6 +106,7 @@ xinner_p inp gate_p middle_p middle_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=
 xfollow_p vss middle_p follow_p follow_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, sets the current ratio
 xdrop_p level_p level_p follow_p follow_p sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ wide, sets the current ratio
 xref_p gate_p gate_p level_p level_p sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ reference diode of the pair
+xcap_p middle_p vss cap_cmim w=1.25u l=1.25u $ 2.5 fF holds the gate loop 8 dB under unity and its start-up under 20 us at slow, a MIM because a MOS gate would leak into the input
 xsettle_np inp settle vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on at slow with vcm mid-rail
 xsettle_pp inp settle_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vdd while disabled
 
@@ -115,6 +116,7 @@ xinner_n inn gate_n middle_n middle_n sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=
 xfollow_n vss middle_n follow_n follow_n sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, sets the current ratio
 xdrop_n level_n level_n follow_n follow_n sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ wide, sets the current ratio
 xref_n gate_n gate_n level_n level_n sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ reference diode of the pair
+xcap_n middle_n vss cap_cmim w=1.25u l=1.25u $ 2.5 fF holds the gate loop 8 dB under unity and its start-up under 20 us at slow, a MIM because a MOS gate would leak into the input
 xsettle_nn inn settle vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on at slow with vcm mid-rail
 xsettle_pn inn settle_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vdd while disabled
 .ends bias

@@ -59,6 +59,11 @@ def test_parallel_strips_become_one_instance_and_series_segments_stay():
     assert merged.count(" rppd w=0.5u l=4.5u m=1") == 1
 
 
+def test_mim_capacitors_are_kept_as_drawn():
+    merged = merge_fingers.merge(HEADER + FINGER_A + "X3 a vss cap_cmim w=1.25u l=1.25u\n.ends cell\n")
+    assert "X3 a vss cap_cmim w=1.25u l=1.25u" in merged
+
+
 def test_body_ties_of_the_extraction_are_kept():
     merged = merge_fingers.merge(HEADER + FINGER_A + "Rfloat0 net_1 0 1e15\n.ends cell\n")
     assert "Rfloat0 net_1 0 1e15" in merged
@@ -68,6 +73,7 @@ def test_body_ties_of_the_extraction_are_kept():
     "X2 a b c vss sg13_lv_nmos w=2u l=oops\n",
     "X2 a b vdd rppd w=2u l=huge\n",
     "X2 a b vdd rppd w=2u\n",
+    "X2 a vss cap_cmim w=1.25u\n",
     "X2 a b c vss sg13_lv_nmos w=2u\n",
     "X2 a b c vss sg13_lv_nmos w=2u l=0.5u ng=2\n",
     "X2 a b other_cell\n",
