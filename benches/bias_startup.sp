@@ -2,6 +2,11 @@ Start-up of the mirror and the bias from every node at 0 V
 
 .include parts.sp
 
+* SOLVER
+* KLU solves the extracted blocks' coupling capacitances in about half the time of
+* ngspice's default solver. It breaks .noise, which this deck does not run.
+.option klu
+
 * FIXED CODES
 .param gain_code=0 $ most degeneration, the largest replica resistors and the slowest vcm
 .param freq_code=0 $ least reference current into the mirror and bias, the slowest start

@@ -2,6 +2,11 @@ Rest frequency of the P ring against the frequency trim code, one half channel
 
 .include parts.sp
 
+* SOLVER
+* KLU solves the extracted blocks' coupling capacitances in about half the time of
+* ngspice's default solver. It breaks .noise, which this deck does not run.
+.option klu
+
 * FIXED CODE AND STEPS
 .param gain_code=7 $ the typical part's trim; the replica follows it, so the rest current barely moves
 .param first=1.2u $ code 0 is held while the bias comes up after en

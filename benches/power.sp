@@ -2,6 +2,11 @@ Analog supply power of the channel at rest, whole and by block
 
 .include parts.sp
 
+* SOLVER
+* KLU solves the extracted blocks' coupling capacitances in about half the time of
+* ngspice's default solver. It breaks .noise, which this deck does not run.
+.option klu
+
 * FIXED CODES
 * The row is held at frequency code 15, the most mirror current, so no trimmed part
 * draws more. A second run at code 8, the code that the production trim picks at

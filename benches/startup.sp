@@ -1,6 +1,11 @@
 Start-up of both rings from the enable edge
 
 .include parts.sp
+
+* SOLVER
+* KLU solves the extracted blocks' coupling capacitances in about half the time of
+* ngspice's default solver. It breaks .noise, which this deck does not run.
+.option klu
 .include ../spice/channel.sp
 
 * FIXED CODES

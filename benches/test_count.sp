@@ -2,6 +2,11 @@ Test-mode 16-period count of the P ring against its transient phase
 
 .include parts.sp
 
+* SOLVER
+* KLU solves the extracted blocks' coupling capacitances in about half the time of
+* ngspice's default solver. It breaks .noise, which this deck does not run.
+.option klu
+
 * FIXED CODES
 .param gain_code=8 $ middle of the range, where the tester reads an untrimmed part
 .param freq_code=8 $ middle of the range, where the tester reads an untrimmed part

@@ -13,13 +13,16 @@ GAP = 0.22                      # Activ to Activ between units
 TAP_X = 0.18                    # left tap column, centre
 ARRAY_X = 0.76                  # left Activ edge of the dummy column
 TRACK_PITCH = 0.6
+NECK = 0.3                      # poly joining the rows' gates, one contact wide
+NECK_STEP = 4                   # columns from one neck to the next
 
-# Each row is its own mirror image about the middle column and the outer rows are
-# equal, so every device's centroid is the array's centre. The base and the diode
-# fill whole columns. D diode, B base, 0 to 3 the binary bits.
-OUTER = "3BDB2BB3BDB2B3B"
-MIDDLE = "0BDB3BB1BDB3B1B"
-ROWS = [OUTER[::-1] + "D" + OUTER, MIDDLE[::-1] + "D" + MIDDLE, OUTER[::-1] + "D" + OUTER]
+# Each row is its own mirror image about the middle column and holds half of every
+# device, so every device's centroid is the array's centre. The base and the diode
+# fill whole columns, and the bits trade places between the rows to spread them.
+# D diode, B base, 0 to 3 the binary bits; each half reads outward from the middle.
+LOWER = "2BDB3B1BDBB3B2BDBB3BBDB3"
+UPPER = "3BDB2B3BDBB3B3BDBB1BBDB2"
+ROWS = [LOWER[::-1] + "0" + LOWER, UPPER[::-1] + "0" + UPPER]
 COLUMNS = len(ROWS[0])
 NETS = {"D": "drain", "B": "base", "0": "drain0", "1": "drain1", "2": "drain2", "3": "drain3"}
 
@@ -43,7 +46,7 @@ GATE_CLAMP = (28.5, 0.5, 0.13, 1)
 INVERTER = (31.5, 0.3, 0.13, 1)
 INVERTER_P = (31.5, 0.6, 0.13)
 LOW_NETS = ["drain", "sum"]                 # Metal2 tracks under the devices
-HIGH_NETS = ["iref", "gate", "en", "en_b"]  # and over their gates
+HIGH_NETS = ["gate", "en", "en_b", "iref"]  # and over their gates, gate and iref apart
 
 # SHIFT RESISTOR
 SEGMENTS = 6
@@ -80,14 +83,15 @@ class Floorplan:
         rail = 1.75
         for row in ROWS:
             self.rails.append(rail)
-            bottom = rail + 0.5
+            bottom = rail + 0.8                     # rail kept off the gates' end caps
             self.rows.append(bottom)
             nets = sorted({NETS[code] for code in row})
             tracks = {net: round(bottom + UNIT_W + 0.35 + index * TRACK_PITCH, 3)
                       for index, net in enumerate(nets)}
             self.tracks.append(tracks)
             rail = max(tracks.values()) + 0.4
-        self.gate_track = round(max(self.tracks[-1].values()) + TRACK_PITCH, 3)
+        # one track left free under the gate track, which runs the whole array's width
+        self.gate_track = round(max(self.tracks[-1].values()) + 2 * TRACK_PITCH, 3)
         self.stripe_top = self.gate_track + 0.15
         self.dummy_high = round(self.stripe_top + 0.38, 3)
         poly_top = self.dummy_high + UNIT_W + 0.14 + CONT + 0.07
@@ -164,11 +168,20 @@ def draw_array(d, f):
             riser(d, drain, device.metal[0], tracks[NETS[code]])
             spans.setdefault((index, NETS[code]), []).append(drain)
 
-    # gate stripes of the active columns, joined on a track above the last row
+    # gates, joined along each row and by a neck in every fourth column
+    # The gate net loads the mirror's input loop, so the poly over the field is kept to
+    # the end caps, a thin bridge between neighbouring gates and the necks.
     for column in range(COLUMNS):
-        centre = gate_x(column) + length(column) / 2
-        d.box("GatPoly", gate_x(column), f.rows[0] - 0.2, gate_x(column) + length(column),
-              f.stripe_top)
+        left, right = gate_x(column), gate_x(column) + length(column)
+        for bottom in f.rows:
+            top = bottom + UNIT_W
+            d.box("GatPoly", left, bottom - 0.2, right, top + 0.2)
+            if column + 1 < COLUMNS:
+                d.box("GatPoly", right, top + 0.07, gate_x(column + 1), top + 0.2)
+        if (column - COLUMNS // 2) % NECK_STEP:
+            continue
+        centre = (left + right) / 2
+        d.box("GatPoly", centre - NECK / 2, f.rows[0], centre + NECK / 2, f.stripe_top)
         d.square("Cont", centre, f.gate_track, CONT)
         d.box("Metal1", centre - 0.15, f.gate_track - 0.17, centre + 0.15, f.gate_track + 0.17)
         d.via("Via1", centre, f.gate_track)

@@ -11,6 +11,9 @@ IREF = "5u"
 RINGS = ("p", "n")
 PHASES = 11
 MAX_STEP = 0.5e-9  # as in every deck, see benches/parts.sp
+# KLU solves the extracted blocks' coupling capacitances in about half the time of
+# ngspice's default solver. It breaks .noise, so only transient decks take it.
+SOLVER = ".option klu"
 
 
 def bus(name, width):

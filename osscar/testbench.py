@@ -68,6 +68,7 @@ def run(corner, name, codes, differential, stop, test_mode=0, ring_select=0, rin
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck = "\n".join([
         channel.parts(corner.folder),
+        channel.SOLVER,
         channel.supplies(),
         channel.running(),
         channel.ring_start(["xdut.xrp", "xdut.xrn"] if ring is None else ["xring"]),

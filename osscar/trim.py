@@ -99,6 +99,7 @@ def _half_channel_deck(corner, freq_code, gain_code_value, levels, stop):
     corner.folder.mkdir(parents=True, exist_ok=True)
     return "\n".join([
         channel.parts(corner.folder),
+        channel.SOLVER,
         channel.supplies(),
         channel.running(),
         channel.ring_start(["xring"]),

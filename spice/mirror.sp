@@ -6,7 +6,7 @@ xinv_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 xcascode_clamp iref en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks the reference while disabled
 xgate_clamp gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the mirror off
 
-* INPUT, 15 UNITS
+* INPUT, 16 UNITS
 * The reference current across the resistor sets the cascode gates 0.25 V
 * above the mirror gate, so every mirror drain sits near 0.2 V whatever vcm.
 * It is drawn as six series segments. Every segment carries its own two heads, so
@@ -18,12 +18,12 @@ xshift3 shift3 shift4 vss rppd w=0.5u l=15.935u $ series segment
 xshift4 shift4 shift5 vss rppd w=0.5u l=15.935u $ series segment
 xshift5 shift5 gate vss rppd w=0.5u l=15.935u $ series segment
 xinput_cascode gate iref drain vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ same density as the output cascode
-xdiode drain gate vss vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u $ 15 units of 0.5/4 um
+xdiode drain gate vss vss sg13_lv_nmos w=8u l=4u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ 16 units of 0.5/4 um
 
-* OUTPUT, TWICE 24 UNITS PLUS BINARY TRIM
+* OUTPUT, TWICE 26 UNITS PLUS BINARY TRIM
 * Every output unit is doubled, so the bias gets twice the current and vcm comes
 * down from vdd within the first microsecond after en.
-xbase base gate vss vss sg13_lv_nmos w=24u l=4u ng=48 as=8.16p ad=8.16p ps=80.64u pd=80.64u $ 48 units, typical trims to code 7, 4.2 % current step at code 0
+xbase base gate vss vss sg13_lv_nmos w=26u l=4u ng=52 as=8.84p ad=8.84p ps=87.36u pd=87.36u $ 52 units, typical trims near code 7, 3.8 % current step at code 0
 xbit0 drain0 gate vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ two units
 xbit1 drain1 gate vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ four units
 xbit2 drain2 gate vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ eight units
@@ -35,5 +35,5 @@ xswitch0 sum freq_trim0 drain0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 xswitch1 sum freq_trim1 drain1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its branch
 xswitch2 sum freq_trim2 drain2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its branch
 xswitch3 sum freq_trim3 drain3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ scaled with its branch
-xoutput_cascode irep iref sum vss sg13_lv_nmos w=16.8u l=0.5u ng=16 as=5.712p ad=5.712p ps=44.48u pd=44.48u $ 63 units over 15 of the input cascode, typical code 7.5
+xoutput_cascode irep iref sum vss sg13_lv_nmos w=16.8u l=0.5u ng=16 as=5.712p ad=5.712p ps=44.48u pd=44.48u $ 67.2 units over 16 of the input cascode, mid-range code 7.6
 .ends mirror
