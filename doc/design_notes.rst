@@ -258,6 +258,60 @@ end and the extracted ring.
   makes plots noise3 and noise4, not noise2. The sweep now names a vector
   made by ``let``, and the stage deck selects noise3.
 
+Drawn core
+----------
+
+The transconductor, mirror and bias were drawn after the ring. The figures
+below come from each block's ``signoff run`` and from ``signoff sim`` of the
+named bench at each corner with every block extracted, run while the blocks
+were drawn.
+
+- ``make`` on a fresh clone built the Python environment, the RTL and the
+  routed logic, then stopped, because the channel run needs the extracted
+  ring and nothing built it before ``signoff``. Every target that simulates
+  now depends on ``layout``, which draws, extracts and merges each block, and
+  the long steps print what they are doing.
+- signoff's LVS refuses ideal elements, so the estimated wire loads of each
+  drawn block's schematic had to go. The extraction now carries the wiring,
+  and the channel keeps its estimates only for the wires between blocks.
+- ``signoff extract`` ties each rppd body to ground through 1e15 Ohm, and the
+  finger merge stopped on those lines and on the bias's MIM capacitors. It
+  keeps both now.
+- Merged devices first took numbers as names. The front-end noise bench reads
+  each device's noise by name and the loop-gain bench cuts a loop at one
+  terminal of a named device, so both stopped on the extracted front end.
+  Merged devices now take the name of the schematic instance that they match,
+  with its drain and source order, and parallel resistor strips merge with
+  ``m`` so that they match a schematic instance of several strips.
+- The transconductor's first rows from the plan did not hold: its
+  transconductance at code 15 reaches only 0.49 to 0.54 mS against the
+  0.565 mS that the architecture's round numbers give. Those assumed 0.4 pF
+  at each input, where the degenerated input has about 51 fF, so the gate
+  needs only about 90 MHz/V and the code that the trim picks gives it. The
+  span from code 0 to 15 is 1.57 at fast against the 1.67 of +-25 %. The channel still spans
+  its codes, and the block's row is the input level at which a half carries
+  the rest current, which the bias must make and which must leave the
+  mirror's sink in saturation at slow (0.316 V against 0.25 V).
+- The first mirror, with a 15-unit input and a 48-unit base, raised its
+  current by 4.10 % from code 0 to 1 against the 4 % that the 3 % frequency
+  step allows (row ``trim_current_step``). A 16-unit input and a 52-unit base
+  give 3.78 % and keep the current at codes 2 to 13 within 1.1 % of the old
+  mirror's, so the trim still picks codes clear of both ends. A 50-unit base
+  would have lowered the middle codes by 3 % and pushed the slow corner past
+  code 13. The first array with full-width gate stripes put 278 fF of wiring
+  on the mirror gate, and the redrawn array 148 fF.
+- With only its wiring on each pseudo-resistor's middle node (1.31 fF against
+  the schematic's 2 fF estimate), the gate loop's peak came within 4.3 to 4.5
+  dB of 0 dB against the 6 dB of row ``pseudo_resistor_loop``. A 1.25 um MIM
+  capacitor (2.54 fF) on each middle node gives 8.06 to 8.97 dB. A larger one
+  fails the gate loop's start-up at slow (5.2 fF gave 26 us against 20 us),
+  because the middle node recovers from its disabled level at the
+  pseudo-resistor's nearly constant current.
+- The extracted coupling capacitances doubled the CPU time of every transient
+  of the front end with ngspice's default solver, at the same number of time
+  points and iterations. KLU halves it again, so every transient deck of the
+  channel uses KLU, and the noise decks keep the default solver.
+
 Crossed corners
 ---------------
 
