@@ -82,10 +82,10 @@ packages are installed by the Makefile into `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the quantizer for co-simulation, routes it with the stock OpenROAD flow, and runs the whole channel at the typical corner |
-| `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make` | builds the quantizer for co-simulation, routes it with the stock OpenROAD flow, draws and extracts every analog block, and runs the whole channel at the typical corner |
+| `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side, and prints each one's CPU time |
 | `make bench BENCH=linearity CORNER=slow` | runs one bench of `signoff/osscar.toml` at one corner |
-| `make layout` | draws the ring (`build/layout/ring.gds`), extracts it with Magic and merges its fingers into the netlist that the benches simulate |
+| `make layout` | draws the ring, transconductor, mirror and bias (`build/layout/*.gds`), extracts each with Magic and merges its fingers into the netlist that the benches simulate |
 | `make crossed` | runs each block's shortest benches at four crossed corners (`tests/cases/crossed_corners.toml`), outside CI |
 | `make curves` | runs the benches behind the datasheet's curves at typical, with the trim code sweep of `tests/cases/curves.toml`, and draws the PNGs in `doc/` |
 
@@ -103,23 +103,35 @@ co-simulated quantizer). The flow bench builds the routed logic itself when
 `build/flow` holds no build of the present RTL, so the flow runs beside the
 simulations. `doc/cpu_time.rst` lists the CPU time of each bench.
 
-The ring is drawn (`doc/layout.rst`), and both configurations simulate its
-extracted netlist. `signoff/ring.toml` holds the ring's own sign-off: DRC,
-LVS, extraction and the rest frequency on the extracted ring. The
-transconductor, mirror and bias are still simulated from their schematics.
+Every analog block is drawn (`doc/layout.rst`), and every configuration
+simulates the extracted blocks. Each block has its own configuration of kind
+analog with DRC, LVS, extraction and one row on the block alone:
+`signoff/ring.toml` (edge spacing, and the rest frequency on extracted
+netlists only), `signoff/transconductor.toml` (the input level that carries
+the rest current), `signoff/mirror.toml` (the largest current step of the
+frequency trim) and `signoff/bias.toml` (the input DC error). The wires
+between the blocks are not drawn, so the channel (`spice/channel.sp`) keeps
+estimated wire loads on `ring_p`, `ring_n`, `inp`, `inn`, `vcm` and `irep`.
+
+The benches whose figures depend on the rest current start with `en` high
+and `settle` low, so each transient begins at the front end's operating
+point, where the gate current has lifted the inputs above vcm as in a part
+that has run for milliseconds. `startup` alone starts from `en`.
 `loop_gain` is a command bench because every loop closes inside its cell: it
 cuts each loop in a copy of the signoff netlist and measures it by Tian's
 method.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to
 a copy, show that the checks see a designer's slip: the quantizer's coarse
-window (`logic_bench`), the mirror's base device at twice its length
-(`rest_frequency`), the degeneration's base resistor at twice its length
+window (`logic_bench`), the mirror's base device at twice its length in
+schematic and layout (`trim_current_step` in `signoff/mirror.toml`), the
+degeneration's base resistor at twice its length in schematic and layout
 (`quantization_noise`, through the model), and each shifter's complement gate
 on the wrong ring node in the drawn ring (LVS).
 
 The behavioural model (`osscar/model.py`) runs in its own command bench,
-`model`, at every corner. The bench simulates the blocks at the corner (the
+`model`, at every corner. The bench first runs the production trim search at
+the corner's process, then simulates the blocks at the corner (the
 front end's operating point, a DC sweep of the forced input and its .noise,
 the extracted ring over a current staircase with a gate offset on one stage,
 and one stage's .noise) and the model takes its parameters from those runs
@@ -133,7 +145,7 @@ bit-exact model.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: transconductor, mirror, bias, ring with its level shifters, and the channel parent |
-| `layout/` | the ring's drawing script, its extraction configuration and the finger merge |
+| `layout/` | one drawing script a block, their shared drawing helpers, the extraction configuration, the finger merge and the plot script |
 | `rtl/` | the quantizer |
 | `osscar/` | the production trim, the measurements and spectra, the testbench netlists, the behavioural model and the quantizer's bit-exact model |
 | `benches/` | the benches that signoff runs: decks, their posts, the trimmed command benches and the shared bench parts |
