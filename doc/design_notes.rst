@@ -229,6 +229,13 @@ end and the extracted ring.
   to 1.13 uVrms against the 1.2 uV share. Without enough dither the error
   still keeps some pattern, so the figure moves by several percent with the
   rest frequency and the sweep's grid.
+- The planted degeneration fault was caught by ``quantization_noise`` while
+  the model ran at fixed codes. Once the model bench ran the production trim
+  itself, the trim took up the slip (codes 15/15 at typical and slow, 13/11 at
+  fast) and the quantization noise stayed at 0.97 to 1.12 uVrms, under its
+  1.2 uV row (the first CI run with every block drawn). The fault now aims at
+  ``gain_trim_range``, the architecture's two spare codes at each end of the
+  gain trim, which the model bench's own trim reads.
 - Before the latency was fixed at the RTL's two edges, the error took the
   latency that left every word within two steps of the unquantized count.
   Every lag passed, because the count moves little from one sample to the

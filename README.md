@@ -126,7 +126,7 @@ a copy, show that the checks see a designer's slip: the quantizer's coarse
 window (`logic_bench`), the mirror's base device at twice its length in
 schematic and layout (`trim_current_step` in `signoff/mirror.toml`), the
 degeneration's base resistor at twice its length in schematic and layout
-(`quantization_noise`, through the model), and each shifter's complement gate
+(`gain_trim_range`, through the model bench's own trim), and each shifter's complement gate
 on the wrong ring node in the drawn ring (LVS).
 
 The behavioural model (`osscar/model.py`) runs in its own command bench,
