@@ -69,75 +69,62 @@ the ring and at typical on the whole channel, so every bench uses it
 (``benches/parts.sp``). The package and its decoupling cost nothing
 measurable.
 
-Benches in CI
--------------
+Budgets by configuration
+------------------------
 
-The times below are the wall time of each run in one CI run of ``make test``
-on a clean clone of commit 8d0992a, with ``signoff/osscar.toml`` and
-``signoff/ring.toml`` running side by side, so up to 13 runs shared the
-8 cores and each run took longer than its own CPU time. The ring is the
-extracted one with its fingers merged. The command benches include the
-three half-channel runs of the trim search.
+Each configuration has a CPU budget, recorded on the first CI run with every
+block drawn (``.ci/run`` on a clean clone of commit 9b1b585, 8 cores, every
+configuration side by side). ``make test`` prints each configuration's CPU
+time and ``.ci/run`` the total, each the user and system time of every process
+that it waited for. A configuration that exceeds its budget has grown, and
+the bench that grew is shortened or explained here.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs
-     - Minutes a run
-   * - ``channel`` (trim, then the whole channel with the co-simulated
-       quantizer, 3.86 us)
-     - 3 corners
-     - 24 to 28
-   * - ``test_count`` (P ring with the co-simulated quantizer, 7.9 us)
-     - 3 corners
-     - 13 to 18
-   * - ``rest_frequency`` (trim, then the whole channel, 1.74 us)
-     - 3 corners at -20 and 85 C
-     - 7.7 to 12.7
-   * - ``linearity`` (whole channel, 3.28 us)
-     - 3 corners and 5 mismatch samples
-     - 5.7 to 7.3
-   * - ``startup`` (whole channel, 2.32 us)
-     - 3 corners
-     - 2.6 to 3.2
-   * - ``power`` (whole channel, 1.5 us, then the routed logic's report)
-     - typical
-     - 10.3, most of it waiting for the flow
-   * - ``flow`` (routed logic built on 4 cores, then checked)
-     - once
-     - 11.0
-   * - ``ring_edges`` (ring alone, 0.64 us, once more at slow and fast after
-       rescaling the currents)
-     - 3 corners
-     - 0.5 to 1.0
-   * - ``bias_startup`` (front end with ring stand-ins, 25 us)
-     - 3 corners
-     - 0.2 to 0.3
-   * - ``loop_gain`` (two ac runs for each loop)
-     - 3 corners
-     - 0.1
-   * - ``front_end_noise`` (.op and .noise)
-     - 3 corners at -20 and 85 C
-     - under 0.1
+   * - Configuration
+     - First run
+     - Budget
+   * - ``signoff/osscar.toml``
+     - 271.2 CPU-min
+     - 300 CPU-min
+   * - ``signoff/ring.toml``
+     - 17.9 CPU-min
+     - 25 CPU-min
+   * - ``signoff/transconductor.toml``
+     - 0.8 CPU-min
+     - 2 CPU-min
+   * - ``signoff/mirror.toml``
+     - 0.9 CPU-min
+     - 2 CPU-min
+   * - ``signoff/bias.toml``
+     - 1.0 CPU-min
+     - 2 CPU-min
+   * - whole ``.ci/run``, with the unit tests and the layout
+     - 294 CPU-min in 53.4 minutes
+     - 330 CPU-min
 
-The spec check of ``signoff/osscar.toml`` took 43 minutes of wall time, and
-the planted faults, which rerun ``rest_frequency`` at every corner and
-``logic_bench``, took 11 more. ``signoff/ring.toml`` (DRC, LVS, extraction,
-``rest_frequency`` and ``ring_edges`` on the extracted ring, and its layout
-fault) finished within the first 23 minutes beside it. The whole
-``.ci/run`` took 57 minutes (308 CPU-minutes), against the 30-minute aim.
-The longest single runs (``channel`` and ``test_count``) set the critical
-path.
+The whole run took 53.4 minutes of wall time, under the 60 minutes asked of
+it, and 294 CPU-minutes, over the 200 that a machine of two cores would need
+to finish within the landing limit. Every row still runs. The longest single
+runs set the wall time:
 
-The model bench came after that run. It makes four block runs (the front
-end's operating point, DC sweep and .noise, the extracted ring over a 4 us
-current staircase, and one stage's .noise), one half-channel transient of
-1.7 us for the transistors' gain, and about 30 s of Python for the model's
-four records through the bit-exact quantizer. With ``signoff sim`` at
-typical, its three runs (27, -20 and 85 C) took 777 CPU-seconds side by side
-(the bench and model of commit 6b0419e, run just before it was committed),
-about 4.3 CPU-minutes a run and 5 minutes of wall time.
-Nine runs at the three corners and the planted degeneration fault's three add
-about 52 CPU-minutes to CI.
+- ``test_count`` (P ring with the co-simulated quantizer, 7.9 us) took
+  about 17 CPU-minutes at typical and 24 at fast. The quantizer needs seven
+  clk edges from reset to its first valid count and 16 periods for a sum, so
+  the run cannot be shorter at 3 MHz.
+- ``channel`` took about 12 CPU-minutes for the whole channel (3.55 us) at
+  typical and 2.5 for the trim search.
+- The planted degeneration fault reruns the model bench at three corners
+  after the spec check, about 6 minutes of wall time.
 
+The benches lost most of their settling time when they started at the
+operating point: the trim probes went from 1.5 to 0.4 us, ``rest_frequency``
+from 1.74 to 0.4 us, ``power`` from 1.5 to 0.5 us, ``linearity`` from 3.28 to
+2.35 us, and ``channel`` reads the first two valid words (3.55 us against
+3.86 us). The extracted blocks cost that back: their coupling capacitances
+doubled the CPU time of every front-end transient with ngspice's default
+solver, and KLU halves it again (``doc/layout.rst``).
+
+The times in the tables above this section were taken before the
+transconductor, mirror and bias were drawn.

@@ -184,10 +184,12 @@ We number clk rising edges from the first one that samples ``en`` high
      - First test-mode sum when ``test_mode`` is already high.
 
 The rings must oscillate within 2 us of ``en``. The ``startup`` bench
-measured 0.54 to 0.72 us for both rings to stay within 2% of their settled
-period. vcm and the inputs come within 2 mV of their operating point 0.65 to
-0.85 us after ``en`` from every node at 0 V (``bias_startup``, schematic), so
-the bias has settled before ``settle`` falls.
+measured 0.57 to 0.73 us for both rings to stay within 2% of their settled
+period. vcm and the inputs come within 2 mV of their operating point 0.66 to
+0.94 us after ``en`` from every node at 0 V (``bias_startup``, extracted),
+so the bias has settled before ``settle`` falls. The inputs then take
+milliseconds to reach their operating point above vcm (see the trim
+procedure's wait).
 
 When ``en`` falls before edge f, the rings stop at once while ``settle``
 rises only on edge f + 2 and ``valid`` stays high through edge f + 4. The
@@ -218,19 +220,19 @@ Full scale and input
 Full scale is 240 mVrms differential at the microphone source, which peaks
 at +-340 mV. The channel is designed for a signed span of 440 codes over
 -340 to +340 mV (88 MHz/V per input at the source, about 106 MHz/V at the
-gate), and a typical part trimmed to codes 7/7 spans 438 codes
+gate), and a typical part trimmed to codes 8/7 spans 436 codes
 (``channel``, CI run below).
 
 The pseudo-resistor must carry the input gate's tunnelling current (about
-22 pA at typical and 27 C) with a small drop, so it is well under a teraohm
+16 to 19 pA at typical over -20 to 85 C) with a small drop, so it is well under a teraohm
 and the input high-pass corner lies near 100 Hz rather than below 1 Hz. The
 model bench reads the pseudo-resistor's conductance at rest from its swept
-current-voltage curve and the input capacitance (about 51 fF) from an ac
-run, which put the corner at 153 Hz at typical and 27 C, 100 to 124 Hz at
-slow and 224 to 247 Hz at fast, over -20 and 85 C (model, on the schematic
-bias). Beyond about 40 mV the pseudo-resistor saturates near 140 pA, so a
-full-scale tone moves both inputs up by 5.5 to 29 mV of common mode and
-distorts below 1 kHz (model figures below).
+current-voltage curve and the input capacitance (about 54 fF) from an ac
+run, which put the corner at 156 Hz at typical and 27 C, 100 to 125 Hz at
+slow and 228 to 247 Hz at fast, over -20 and 85 C (model, on the extracted
+bias). Beyond about 40 mV the pseudo-resistor saturates, so a full-scale
+tone moves both inputs up by several mV of common mode and distorts below
+1 kHz (model figures below).
 
 Trim and test mode
 ------------------
@@ -340,21 +342,20 @@ same mode changes (0 failures in the CI run below).
 Electrical characteristics
 --------------------------
 
-Every figure in the table comes from the CI run of commit e03b023 (``.ci/run`` on a clean
-clone, whose ``make test`` runs ``signoff run`` on ``signoff/osscar.toml``
-and ``signoff/ring.toml``). The corners are typical (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-Rows marked -20/85 C also run at both ends of the temperature range at every
-corner. Min and max are the extremes over every corner, temperature and
-sample of the row. Where the typical cell is empty, the run's summary gives
-only that range, and no per-corner figure is stated. Power is specified at
-typical and 1.2 V only.
+Every figure in the table comes from the CI run of commit 9b1b585 (``.ci/run``
+on a clean clone, whose ``make test`` runs ``signoff run`` on every
+configuration in ``signoff/``). The corners are typical (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
+passives). Rows marked -20/85 C also run at both ends of the temperature
+range at every corner. Min and max are the extremes over every corner,
+temperature and sample of the row, and typ is the typical corner's figure
+where the row has one. Power is specified at typical and 1.2 V only.
 
 The level column names what was simulated:
 
-- ``extracted`` is the drawn ring as extracted (capacitance only, fingers
-  merged) with the transconductor, mirror and bias as schematics.
-- ``schematic`` is the transconductor, mirror and bias as schematics, with
+- ``extracted`` is every analog block as extracted from its layout
+  (capacitance only, fingers merged), with the channel's wires between the
+  blocks as estimates, or the blocks that a bench needs in that form with
   stand-ins for the rings.
 - ``routed`` is the routed logic of the stock OpenROAD flow.
 
@@ -371,149 +372,185 @@ The level column names what was simulated:
      - Level
    * - Signed code span, -340 to +340 mV at the source
      - 432
-     - 438
+     - 436
      - 458
      - codes
-     - ``channel``, production trim (7/7 at typical), whole channel with the
+     - ``channel``, production trim (8/7 at typical), whole channel with the
        co-simulated quantizer
      - extracted
    * - Rest frequency, trimmed, -20/85 C
-     - 27.5
+     - 27.2
      -
-     - 33.7
+     - 33.2
      - MHz
      - ``rest_frequency``, production trim, then both rings
      - extracted
    * - Linearity deviation over +-340 mV
-     - 0.23
-     -
-     - 0.30
+     - 0.25
+     - 0.26
+     - 0.33
      - % of span
      - ``linearity``, gain code 15, supply through the package
      - extracted
    * - Linearity deviation, 5 mismatch samples
-     - 0.20
+     - 0.22
      -
-     - 0.23
+     - 0.31
      - % of span
      - ``linearity`` at typical, fixed seeds
      - extracted
    * - Differential offset, 5 mismatch samples
-     - -0.245
+     - -0.518
      -
-     - 0.174
+     - 0.306
      - MHz
      - ``linearity`` at 0 V, typical, fixed seeds
      - extracted
    * - Start-up from ``en``
-     - 0.54
-     -
-     - 0.72
+     - 0.57
+     - 0.63
+     - 0.73
      - us
      - ``startup``, codes 0/0, both rings within 2% of their period
      - extracted
    * - Test-mode count error
-     - 0.0001
-     -
-     - 0.012
+     - 0.007
+     - 0.007
+     - 0.020
      - % of count
      - ``test_count``, P ring with the co-simulated quantizer, codes 8/8
      - extracted
-   * - Power, total
+   * - Power, total, frequency code 15
      -
-     - 686
+     - 655
      -
      - uW
      - analog plus logic, typical and 1.2 V only
      - extracted and routed
-   * - Power, analog
+   * - Power, analog, frequency code 15
      -
-     - 477
+     - 459
      -
      - uW
-     - ``power``, frequency code 15, with the 5 uA reference
+     - ``power``, with the 5 uA reference
      - extracted
+   * - Power, total, trimmed code 8
+     -
+     - 584
+     -
+     - uW
+     - the same, at the code that typical picks
+     - extracted and routed
    * - Power, logic
      -
-     - 209
+     - 196
      -
      - uW
-     - the routed design's power report
+     - the routed design's power report, rings at 30 MHz
      - routed
    * - Ring edge spacing error
      - 0.126
-     -
+     - 0.126
      - 0.207
      - step
      - ``ring_edges``, ring with its shifters at 15, 30 and 45 MHz
      - extracted
    * - Bias start-up from ``en``, every node from 0 V
-     - 0.65
-     -
-     - 0.85
+     - 0.66
+     - 0.74
+     - 0.94
      - us
      - ``bias_startup``, codes 0/0, vcm and inputs within 2 mV
-     - schematic
+     - extracted
    * - Tracking-loop phase margin
-     - 98.7
-     -
-     - 105.6
+     - 97.1
+     - 99.3
+     - 106.0
      - degrees
      - ``loop_gain``, Tian's method, codes 8/8
-     - schematic
+     - extracted
    * - Mirror-loop phase margin
-     - 100.8
-     -
-     - 103.4
+     - 100.3
+     - 100.9
+     - 101.9
      - degrees
      - ``loop_gain``
-     - schematic
+     - extracted
    * - Pseudo-resistor gate loop, peak under 0 dB
-     - 7.0
-     -
-     - 7.5
+     - 8.06
+     - 8.52
+     - 8.97
      - dB
      - ``loop_gain``
-     - schematic
+     - extracted
    * - Pseudo-resistor gate start-up
-     - 4.2
-     -
-     - 14.0
+     - 5.9
+     - 6.5
+     - 19.3
      - us
      - ``bias_startup``
-     - schematic
+     - extracted
+   * - Input DC error
+     - 6.5
+     - 9.0
+     - 12.0
+     - mV
+     - ``bias_input_error``, gain code 7, frequency code 8
+     - extracted
    * - Front-end noise, A-weighted at the source, -20/85 C
-     - 37.5
+     - 37.2
      -
-     - 79.5
+     - 76.2
      - uVrms
      - ``front_end_noise``, an estimate from .noise, frequency code 8, gain
        code 7. Limit 5 uVrms, not met.
-     - schematic
+     - extracted
 
-Two rows have per-corner figures from runs outside this CI run. Both agree
-with the ends of the ranges above:
+The power at frequency code 15 divides over the blocks' own supply pins as
+follows (``power``, same run). The mirror's output current is drawn through
+the bias, so the mirror's own pin carries only its inverter's leakage.
 
-- Ring layout (Figures) gives the ring edge spacing error as 0.126, 0.136
-  and 0.207 step at typical, slow and fast, from ``signoff/ring.toml`` on
-  the finger-by-finger extraction.
-- The design notes (Transconductor, mirror and bias) give the bias start-up
-  as 0.73, 0.85 and 0.65 us at typical, slow and fast, without naming the
-  run.
+.. list-table::
+   :header-rows: 1
 
-The routed logic meets timing with a 5% derate (0.314 ns of slack at slow
-and 0.106 ns at fast) and routes with no violation. The drawn ring takes
-6649 um2. The other blocks are not drawn yet, so no area of the whole IP
-exists.
+   * - Block
+     - Code 15
+     - Trimmed code 8
+   * - Transconductor and both rings
+     - 353.9 uW
+     - 295.7 uW
+   * - Level shifters, both rings
+     - 65.9 uW
+     - 58.6 uW
+   * - Bias, with the mirror's output current
+     - 33.6 uW
+     - 28.0 uW
+   * - Reference current
+     - 6.0 uW
+     - 6.0 uW
+   * - Logic, routed report
+     - 195.5 uW
+     - 195.5 uW
+   * - Total
+     - 655.0 uW
+     - 583.8 uW
+
+The logic is the largest share after the rings. Its registers clocked by the
+rings cost about 1.9 uW each at 30 MHz, which is why the ring domains hold
+only their two counters each.
+
+The routed logic meets timing with a 5% derate (0.353 ns of slack at slow
+and 0.118 ns at fast) and routes with no violation. The four analog blocks
+take 20 693 um2 (``doc/layout.rst``), not counting the wires between them.
 
 Model figures
 ~~~~~~~~~~~~~
 
-The model's figures come from ``signoff sim`` of the model bench at each
-corner on commit 34afe36, at -20 and 85 C as well as each corner's own
-temperature. The model takes its parameters from block runs of the schematic
-front end and the extracted ring at the same corner, and its trim codes are
-those that the production trim picks at each process (7/7, 12/12, 3/3).
+The model's figures come from the model bench in the same CI run, at -20
+and 85 C as well as each corner's own temperature. The model takes its
+parameters from block runs of the extracted blocks at the same corner, and
+the bench picks its trim codes by the production trim at the corner's
+process (8/7 at typical, 13/12 at slow, 3/3 at fast).
 
 .. list-table::
    :header-rows: 1
@@ -526,74 +563,74 @@ those that the production trim picks at each process (7/7, 12/12, 3/3).
      - Unit
      - Limit
    * - Total noise, A-weighted at the source, -20/85 C
-     - 39.6
-     - 52.5
-     - 76.0
+     - 39.4
+     - 51.8
+     - 72.9
      - uVrms
      - at most 7, not met
    * - Front-end part (.noise estimate)
-     - 39.5
-     - 52.4
-     - 75.9
+     - 39.3
+     - 51.7
+     - 72.8
      - uVrms
      -
    * - Both rings' frequency noise (white, flicker)
-     - 2.51
-     - 2.95
-     - 3.69
+     - 2.53
+     - 2.99
+     - 3.77
      - uVrms
      - architecture's share 3.5
    * - Quantization noise of both rings
      - 0.90
-     - 0.98
-     - 1.13
+     - 1.01
+     - 1.06
      - uVrms
      - at most 1.2 (project row)
    * - Oscillator gain at the source, per input
-     - 87.7
-     - 88.3
-     - 92.1
+     - 87.6
+     - 88.2
+     - 92.3
      - MHz/V
      -
    * - Gain against the transistors' transient
-     - 0.02
-     - 0.46
-     - 0.91
+     - 0.25
+     - 0.49
+     - 0.89
      - %
      - at most 3
    * - THD, 240 mVrms differential, 1 kHz
-     - 0.46
+     - 0.44
      - 0.51
-     - 0.62
+     - 0.68
      - %
      - under 1 (stretch)
    * - THD, 240 mVrms differential, 100 Hz
-     - 2.8
-     - 3.8
+     - 2.9
      - 4.3
+     - 5.2
      - %
      - under 1 (stretch), not met
    * - A-weighted SNR at 12 mVrms
-     - 45.4
-     - 48.3
+     - 45.8
+     - 48.4
      - 50.5
      - dB
      - at least 67 (stretch), not met
-   * - Common-mode shift of the inputs at full scale, 1 kHz
-     - 5.5
-     - 19.4
-     - 29.0
-     - mV
+   * - Input high-pass corner
+     - 100
+     - 156
+     - 247
+     - Hz
      -
    * - Input capacitance per side
-     - 50.3
-     - 51.6
-     - 53.0
+     - 52.9
+     - 54.0
+     - 55.4
      - fF
      -
 
 The dynamic range that follows from the total noise is 20 log(240 mV /
-52.5 uV) = 73 dB-A at typical and 70 dB-A at fast and 85 C.
+51.8 uV) = 73 dB-A at typical and 70 dB-A at fast and 85 C.
 
 Published converters
 ~~~~~~~~~~~~~~~~~~~~
@@ -603,7 +640,7 @@ Multirate Architecture" (Table I) lists a two-channel companding VCO-ADC in
 130 nm CMOS at 381.6 uW and 3 MS/s with 114.3 dB-A of dynamic range, and
 the open-loop VCO-ADC of its reference [6] at 438.1 uW and 3.072 MS/s with
 108 dB-A. Both take a high-impedance input, as Osscar does. Osscar is a
-single open-loop channel at 686 uW and 3 MS/s on one 1.08 to 1.32 V supply,
+single open-loop channel at 655 uW and 3 MS/s on one 1.08 to 1.32 V supply,
 and its dynamic range of about 73 dB-A on the model is set by the front-end
 noise.
 
@@ -620,25 +657,20 @@ Limits not met
      - Status and reason
    * - ``front_end_noise``
      - at most 5 uVrms
-     - 37.5 to 79.5 uVrms (CI run above, worst at fast and 85 C)
+     - 37.2 to 76.2 uVrms (CI run above, worst at fast and 85 C)
      - Out of reach on sg13_lv. The pseudo-resistor must carry the 2 nm
        input gate's tunnelling current within the 20 mV input DC error, and
        its channel noise, the gate current's shot noise and the PMOS flicker
        noise set a floor near 43 uVrms at typical. Three attempts are
-       recorded (design notes, Front-end noise). The lowest worst-corner figure among them is 75.0 uVrms
-       (attempt 3, schematic), which was dropped because it left about 1 mV
-       of the DC error budget at fast and 85 C.
+       recorded (design notes, Front-end noise). The lowest worst-corner
+       figure among them is 75.0 uVrms (attempt 3, schematic), which was
+       dropped because it left about 1 mV of the DC error budget at fast and
+       85 C.
    * - ``total_noise``
      - at most 7 uVrms, model
-     - 39.6 uVrms (slow, -20 C); 76.0 uVrms at fast and 85 C
+     - 39.4 uVrms (slow, -20 C); 72.9 uVrms at fast and 85 C
      - Out of reach, because the total contains the front-end noise. The
        same three attempts stand for it.
-   * - ``rest_frequency`` on the extracted ring (``signoff/ring.toml``)
-     - 25.5 to 34.5 MHz
-     - 27.5 to 33.7 MHz
-     - Met on the extracted ring. Sign-off holds it open while the
-       transconductor, mirror and bias are schematics, and the architecture
-       draws the rings alone (a ``tool:`` row in ``signoff/pending``).
    * - ``snr`` (stretch)
      - at least 67 dB at 12 mVrms, model
      - 50.5 dB (slow, -20 C)
@@ -646,19 +678,20 @@ Limits not met
        nothing.
    * - ``thd_100hz`` (stretch, project row)
      - under 1% at 240 mVrms and 100 Hz, model
-     - 2.8 %
-     - The pseudo-resistor saturates near 140 pA, and its corner with the
-       input node lies near 100 Hz.
+     - 2.9 %
+     - The pseudo-resistor saturates, and its corner with the input node
+       lies at 100 to 247 Hz.
    * - ``ring_noise`` (stretch, project row)
      - at most 3.5 uVrms, model
-     - 2.51 to 3.39 uVrms, 3.69 uVrms at fast and 85 C
+     - 2.53 uVrms (slow); 3.53 at typical and 85 C, 3.77 at fast and 85 C
      - The architecture's share for the rings. The flicker part is 1.4 to
-       2.4 uVrms of it.
+       2.5 uVrms of it.
    * - Frequency trim step (design budget)
      - at most 3%
-     - 3.29, 3.15 and 3.07 % from code 0 to 3 at typical
-     - Open (``freq_code_sweep``, extracted). The rest-frequency row holds
-       at every corner.
+     - 3.04 and 3.08 % from code 0 to 2 at typical, at most 2.82 % above
+     - Open (``freq_code_sweep``, every block extracted). No corner's trim
+       picks those codes, and the mirror's own current step meets its 4 %
+       row.
    * - Rest current against supply (design budget)
      - 1% of rest frequency for supply
      - -3.2% and +2.5% of ring current from 1.08 to 1.32 V
@@ -688,7 +721,10 @@ Curves
 ``doc/plot_curves.py`` generates every plot below except the layout, which
 ``layout/plot.py`` renders from the GDS. The runs behind them are those of
 ``make curves`` on commit caddf76, each at typical (tt, 1.2 V, 27 C unless
-the caption says otherwise).
+the caption says otherwise), when the transconductor, mirror and bias were
+still schematics and the benches started at ``en``. They have not been run
+again on the drawn core, so their figures differ from the tables above by
+up to a few percent.
 
 .. figure:: linearity.png
 

@@ -27,49 +27,52 @@ the rest frequency and gain of each part.
 
 ## Results
 
-The transistor and logic figures below come from one CI run of `make test`
-on a clean clone of commit e03b023, which runs `signoff run` on
-`signoff/osscar.toml` and `signoff/ring.toml`. The transistor rows simulate
-the extracted ring (drawn, C-only extraction) with the transconductor, mirror
-and bias as schematics. The logic rows come from the RTL or the routed logic.
-The model rows come from `signoff sim` of the model bench at each corner on
-commit 34afe36, whose parameters come from block runs of the same schematic
-front end and extracted ring. Where a row holds at several corners,
-temperatures or samples, the range over all of them is given.
-`signoff/pending` lists every row that is not met, with its reason, and
-`doc/datasheet.rst` gives the electrical characteristics and the curves.
+Every figure below comes from one CI run (`.ci/run` on a clean clone of
+commit 9b1b585, whose `make test` runs `signoff run` on every configuration
+in `signoff/`). Every analog block is simulated from its extracted layout
+(capacitance only, fingers merged), with the channel's wires between the
+blocks as estimates. The logic rows come from the RTL or the routed logic,
+and the model rows from the model bench, whose parameters come from block
+runs of the same extracted netlists at the same corner. Where a row holds at
+several corners, temperatures or samples, the range over all of them is
+given. `signoff/pending` lists every row that is not met, with its reason,
+and `doc/datasheet.rst` gives the electrical characteristics and the curves.
 
 | Row | Limit | Result | From |
 |---|---|---|---|
-| Signed code span, typical (channel_typical) | 396 to 484 codes | 438 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 7/7 |
+| Signed code span, typical (channel_typical) | 396 to 484 codes | 436 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 8/7 |
 | Signed code span, every corner (channel) | 330 to 550 codes | 432 to 458 codes, met | `channel` |
-| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.5 to 79.5 uVrms, out of reach | `front_end_noise`, .noise at frequency code 8 and gain code 7, -20 and 85 C at each corner |
-| Total noise, A-weighted at the source | at most 7 uVrms | 39.6 to 76.0 uVrms, out of reach | `model`, -20 and 85 C at each corner: front end 39.5 to 75.9, both rings 2.5 to 3.7, quantization 0.90 to 1.13 uVrms |
-| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner |
-| Rest frequency on the extracted ring (`signoff/ring.toml`) | 25.5 to 34.5 MHz | 27.5 to 33.7 MHz, met, held open by signoff while the other blocks are schematics (a `tool:` row in `signoff/pending`) | the same bench in `signoff/ring.toml` |
-| Linearity over +-340 mV | at most 1% of span | 0.23 to 0.30%, met | `linearity`, both rings through the package, gain code 15 |
-| Linearity over five mismatch samples | at most 1% of span | 0.20 to 0.23%, met | `linearity` at typical, fixed seeds |
-| Start-up from enable | at most 2 us | 0.54 to 0.72 us, met | `startup`, codes 0/0 |
-| Test-mode count against transient | at most 0.1% | 0.0001 to 0.012%, met | `test_count`, P ring with the co-simulated quantizer |
-| Power at typical and 1.2 V | at most 700 uW | 686 uW (analog 477, logic 209), met | `power` at frequency code 15, and the routed logic's power report |
-| Model gain against transistors | at most 3% | 0.02 to 0.91%, met | `model`: model 87.7 to 92.1 MHz/V against a half-channel transient at the same codes |
-| THD at 240 mVrms, 1 kHz (stretch) | under 1% | 0.46 to 0.62%, met | `model`, inputs settled under the tone |
-| A-weighted SNR at 12 mVrms (stretch) | at least 67 dB | 45.4 to 50.5 dB, not met | `model`, every noise source |
-| Quantization noise of both rings (project row) | at most 1.2 uVrms | 0.90 to 1.13 uVrms, met | `model`, bit-exact quantizer, error taken word by word |
-| Ring frequency noise, both rings (stretch, project row) | at most 3.5 uVrms | 2.51 to 3.69 uVrms, not met at fast and 85 C | `model`, one stage's .noise, white and flicker parts apart |
-| THD at 240 mVrms, 100 Hz (stretch, project row) | under 1% | 2.8 to 4.3%, not met | `model`, the pseudo-resistor's curve near its corner |
+| Front-end noise, A-weighted at the source | at most 5 uVrms | 37.2 to 76.2 uVrms, out of reach | `front_end_noise`, .noise at frequency code 8 and gain code 7, -20 and 85 C at each corner |
+| Total noise, A-weighted at the source | at most 7 uVrms | 39.4 to 72.9 uVrms, out of reach | `model`, -20 and 85 C at each corner; at fast and 85 C the front end is 72.8, both rings 3.8 and quantization 0.9 uVrms |
+| Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.2 to 33.2 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner, in `signoff/osscar.toml` and on extracted netlists only in `signoff/ring.toml` |
+| Rest frequency margin (project row) | 26.5 to 33.5 MHz | 27.2 to 33.2 MHz, met | the same runs |
+| Linearity over +-340 mV | at most 1% of span | 0.25 to 0.33%, met | `linearity`, both rings through the package, gain code 15 |
+| Linearity over five mismatch samples | at most 1% of span | 0.22 to 0.31%, met | `linearity` at typical, fixed seeds |
+| Start-up from enable | at most 2 us | 0.57 to 0.73 us, met | `startup`, codes 0/0 |
+| Test-mode count against transient | at most 0.1% | 0.007 to 0.020%, met | `test_count`, P ring with the co-simulated quantizer |
+| Power at typical and 1.2 V | at most 700 uW | 655 uW (analog 459, logic 196), met | `power` at frequency code 15, and the routed logic's power report; 584 uW at the trimmed code 8 |
+| Model gain against transistors | at most 3% | 0.49 to 0.89%, met | `model`: model 87.7 to 92.3 MHz/V against a half-channel transient at the same codes |
+| THD at 240 mVrms, 1 kHz (stretch) | under 1% | 0.44 to 0.68%, met | `model`, inputs settled under the tone |
+| A-weighted SNR at 12 mVrms (stretch) | at least 67 dB | 45.8 to 50.5 dB, not met | `model`, every noise source |
+| Quantization noise of both rings (project row) | at most 1.2 uVrms | 0.90 to 1.06 uVrms, met | `model`, bit-exact quantizer, error taken word by word |
+| Ring frequency noise, both rings (stretch, project row) | at most 3.5 uVrms | 2.53 to 3.77 uVrms, not met at fast and 85 C | `model`, one stage's .noise, white and flicker parts apart |
+| THD at 240 mVrms, 100 Hz (stretch, project row) | under 1% | 2.9 to 4.3%, not met | `model`, the pseudo-resistor's curve near its corner |
+| Trim codes with two to spare (project rows) | codes 2 to 13 | frequency 8, 13 and 3, gain 7, 12 and 3 at typical, slow and fast, met | `rest_frequency` and `model`, each with its own trim search; the codes as printed in that run, whose commit did not yet hold these two rows |
 | Ring edges from uniform (project row) | at most 0.25 step | 0.126 to 0.207 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz |
-| Offset over five mismatch samples (project row) | -0.6 to 0.6 MHz | -0.245 to 0.174 MHz, met | `linearity` at 0 V, typical, fixed seeds |
-| Tracking loop phase margin (project row) | at least 60 degrees | 98.7 to 105.6 degrees, met | `loop_gain`, Tian's method, codes 8/8 |
-| Mirror loop phase margin (project row) | at least 60 degrees | 100.8 to 103.4 degrees, met | `loop_gain` |
-| Pseudo-resistor gate loop under 0 dB (project row) | at least 6 dB | 7.0 to 7.5 dB, met | `loop_gain` |
-| Bias start-up from en, all nodes from 0 V (project row) | at most 1 us | 0.65 to 0.85 us, met | `bias_startup`, codes 0/0 |
-| Pseudo-resistor gate start-up (project row) | at most 20 us | 4.2 to 14.0 us, met | `bias_startup` |
-| Ring DRC, LVS and extraction | clean, match | no violation, 123 devices and 15 ports match, 859 fF of wiring in 6649 um2 | `signoff/ring.toml` |
+| Offset over five mismatch samples (project row) | -0.6 to 0.6 MHz | -0.518 to 0.306 MHz, met | `linearity` at 0 V, typical, fixed seeds |
+| Tracking loop phase margin (project row) | at least 60 degrees | 97.1 to 106.0 degrees, met | `loop_gain`, Tian's method, codes 8/8 |
+| Mirror loop phase margin (project row) | at least 60 degrees | 100.3 to 101.9 degrees, met | `loop_gain` |
+| Pseudo-resistor gate loop under 0 dB (project row) | at least 6 dB | 8.06 to 8.97 dB, met | `loop_gain` |
+| Bias start-up from en, all nodes from 0 V (project row) | at most 1 us | 0.66 to 0.94 us, met | `bias_startup`, codes 0/0 |
+| Pseudo-resistor gate start-up (project row) | at most 20 us | 5.9 to 19.3 us, met | `bias_startup` |
+| Input level at the rest current (project row, `signoff/transconductor.toml`) | at least 0.25 V | 0.316 to 0.734 V, met | `transconductor_rest`, the transconductor alone, gain code 7 |
+| Largest current step of the frequency trim (project row, `signoff/mirror.toml`) | at most 4 % | 3.77 to 3.78 %, met | `mirror_step`, the mirror alone over its 16 codes |
+| Input DC error (project row, `signoff/bias.toml`) | at most 20 mV | 6.5 to 12.0 mV, met | `bias_input_error`, the bias fed by the mirror and loaded by the input gates |
+| DRC, LVS and extraction of each block | clean, match | no violation and a match for the ring, transconductor, mirror and bias; 20 693 um2 and 1 989 fF of wiring in all | each block's configuration, `doc/layout.rst` |
 | Logic bench failures | 0 words | 0 | `logic_bench`, RTL in Icarus |
 | Unknown outputs after reset | 0 bits | 0 | `reset_test`, RTL in Icarus |
-| Slack at slow, 5% derate | at least 0 ns | 0.314 ns | `flow`, routed logic |
-| Slack at fast, 5% derate | at least 0 ns | 0.106 ns | `flow`, routed logic |
+| Slack at slow, 5% derate | at least 0 ns | 0.353 ns | `flow`, routed logic |
+| Slack at fast, 5% derate | at least 0 ns | 0.118 ns | `flow`, routed logic |
 | Routing and DRC violations | 0 | 0 (density rules left to the chip: 14) | `flow`, routed logic |
 
 ## Set-up and use
