@@ -101,10 +101,11 @@ ring load. Those decks were working decks and are not kept in the project.
 - The frequency trim was centred low (design review L6). The mirror first got
   a 16-unit input and a 25-unit base on the schematic ring, but the drawn
   ring runs 3.5 % slower, which moved the slow corner to code 13.9. The
-  mirror now has a 15-unit input and a 24-unit base, centred on the
-  extracted ring, and every degeneration resistor is 8.4 % longer, so the
+  mirror then had a 15-unit input and a 24-unit base (doubled), centred on
+  the extracted ring, and every degeneration resistor is 8.4 % longer, so the
   gain code at typical moved from 5 to 7 (``rest_frequency`` with
-  ``signoff sim`` at each corner, extracted ring).
+  ``signoff sim`` at each corner, extracted ring). The drawn mirror has a
+  16-unit input and a 26-unit base (doubled), see Drawn core.
 - The replica's narrow resistors were scaled by length alone, but the contact
   resistance at each end does not scale with length, so the 2 um and 1 um
   branches gave ratios of 10.81 to 10.85 against 10.91. The replica lengths

@@ -201,14 +201,14 @@ logic.
      - The frequency trim was centred low: 30 MHz needed code 10 and code 15
        reached only 8% above the target.
      - serious
-     - The mirror has a 15-unit input and a 24-unit base, and every ladder
-       resistor is 8.4 % longer, both centred on the extracted ring. The
-       frequency trim interpolates to code 7.47 at typical, 2.58 at fast and
-       12.22 at slow, and the gain trim picks codes 7, 3 and 12, so each end
-       keeps more than two codes.
-     - ``rest_frequency`` at every corner prints the probes, the
-       interpolated codes and the chosen codes; ``tests/test_trim.py`` holds
-       the three corners' figures to codes 8/7, 12/12 and 3/3
+     - The mirror got a 15-unit input and a 24-unit base (doubled), and
+       every ladder resistor is 8.4 % longer, both centred on the extracted
+       ring. With every block drawn the mirror has a 16-unit input and a
+       26-unit base (doubled), and the trim picks frequency codes 8, 13 and
+       3 and gain codes 7, 12 and 3 at typical, slow and fast.
+     - project rows ``freq_trim_range`` and ``gain_trim_range`` (codes 2 to
+       13 at every corner); ``tests/test_trim.py`` holds earlier probe
+       figures of the three corners to frequency codes 7, 12 and 2
    * - L7
      - Icarus computed ``$countones`` wrongly in about one run in ten of one
        compiled binary, so words came out as multiples of 22.
