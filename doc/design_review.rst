@@ -207,8 +207,8 @@ logic.
        26-unit base (doubled), and the trim picks frequency codes 8, 13 and
        3 and gain codes 7, 12 and 3 at typical, slow and fast.
      - project rows ``freq_trim_range`` and ``gain_trim_range`` (codes 2 to
-       13 at every corner); ``tests/test_trim.py`` holds earlier probe
-       figures of the three corners to frequency codes 7, 12 and 2
+       13 at every corner); ``tests/test_trim.py`` holds the three
+       corners' probe figures to those codes
    * - L7
      - Icarus computed ``$countones`` wrongly in about one run in ten of one
        compiled binary, so words came out as multiples of 22.

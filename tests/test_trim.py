@@ -85,11 +85,11 @@ def test_design_ladder_falls_with_code():
 
 
 def test_corner_figures_pick_codes_clear_of_the_ends():
-    # trim probes and code-8 gains at typical, slow and fast, with the extracted ring
+    # trim probes and code-8 gains at typical, slow and fast with every block drawn,
     # aimed at 29.48 MHz, the equal-margin target of the characterised ratios
-    assert trim.frequency_code(4, 27.35e6, 12, 33.33e6) == 7
-    assert trim.frequency_code(4, 24.21e6, 12, 29.75e6) == 12
-    assert trim.frequency_code(4, 31.17e6, 12, 37.72e6) == 2
-    assert trim.gain_code(8, 90.43e6) == 7
-    assert trim.gain_code(8, 78.10e6) == 12
-    assert trim.gain_code(8, 106.93e6) == 3
+    assert trim.frequency_code(4, 26.75e6, 12, 32.28e6) == 8
+    assert trim.frequency_code(4, 24.01e6, 12, 29.10e6) == 13
+    assert trim.frequency_code(4, 29.97e6, 12, 36.01e6) == 3
+    assert trim.gain_code(8, 90.35e6) == 7
+    assert trim.gain_code(8, 78.03e6) == 12
+    assert trim.gain_code(8, 106.84e6) == 3
