@@ -36,7 +36,7 @@ build/flow/power.txt: rtl/quantizer.sv $(wildcard flow/*) benches/flow.py benche
 # LAYOUT
 # Each drawn block, then Magic's extraction with its fingers merged, which the
 # benches simulate. gds redraws every block, so a patched script always takes effect.
-BLOCKS := $(patsubst layout/%.py,%,$(wildcard $(addprefix layout/,$(addsuffix .py,ring transconductor mirror bias))))
+BLOCKS := ring transconductor mirror bias
 GDS := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/layout/%_extracted.spice)
 

@@ -17,7 +17,7 @@ Start-up of the mirror and the bias from every node at 0 V
 .param ramp=1u
 .param en_start=1.5u
 .param en_edge=1n
-.param stop={en_start+en_edge+25u} $ the pseudo-resistors' middle nodes recover in about 16 us at slow
+.param stop={en_start+en_edge+25u} $ the pseudo-resistors' middle nodes recover in about 19 us at slow
 .param band=2m $ 2 mV of vcm moves the rest frequency by 0.2 MHz, a third of the startup bench's 2 % band
 
 * SUPPLIES

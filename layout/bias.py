@@ -1,10 +1,6 @@
-import argparse
-from pathlib import Path
-
 from draw import (MIM_PLATE, TOP_VIA, TOP_WIDTH, TRACK, Drawing, Mim, Mos, resistor_row,
-                  tap_column, tap_strip)
+                  tap_column, tap_strip, write_block)
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # FLOORPLAN (um)
 # The two pseudo-resistors and their gate loops are drawn once, for the N side right
@@ -208,7 +204,7 @@ def draw_loop(side, input_name):
     # reference diode, in its own well at level
     side.box("NWell", LEVEL_X0 - 0.31, LOOP_WELL_BOTTOM, LEVEL_X0 + 2.37, 26.1)
     ref = Mos(side, LEVEL_X0, LOOP_Y, 5.5, 0.5, 2, True, +1)
-    bar = ref.gate_bar()
+    ref.gate_bar()
     tap_strip(side, ref.left, LOOP_TAP[0], ref.right, LOOP_TAP[1], ptap=False)
     level, gate, level_too = ref.strips
     side.stub(level, LOOP_TAP[1], ref.metal[1])
@@ -480,12 +476,5 @@ def draw(name="bias"):
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/bias.gds")
-    args = parser.parse_args()
-    draw().write(args.out)
-
-
 if __name__ == "__main__":
-    main()
+    write_block(draw, "bias")

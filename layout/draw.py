@@ -1,4 +1,9 @@
+import argparse
+from pathlib import Path
+
 import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # LAYERS (GDS number, datatype)
 LAYERS = {
@@ -280,3 +285,11 @@ class Mim:
         self.x, self.y, self.a = x, y, a
         self.left, self.right = x - half, x + half
         self.bottom, self.top = y - half, y + half
+
+
+def write_block(draw, name):
+    """Write the block's GDS where make layout reads it, or where --out says."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build/layout" / f"{name}.gds")
+    args = parser.parse_args()
+    draw().write(args.out)

@@ -1,9 +1,5 @@
-import argparse
-from pathlib import Path
+from draw import CONT, TRACK, Drawing, Mos, resistor_row, riser, tap_column, tap_strip, write_block
 
-from draw import CONT, TRACK, Drawing, Mos, resistor_row, riser, tap_column, tap_strip
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # UNIT ARRAY (um)
 UNIT_W = 0.5
@@ -360,12 +356,5 @@ def draw(name="mirror"):
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/mirror.gds")
-    args = parser.parse_args()
-    draw().write(args.out)
-
-
 if __name__ == "__main__":
-    main()
+    write_block(draw, "mirror")

@@ -1,10 +1,6 @@
-import argparse
-from pathlib import Path
+from draw import (END_STRIP, INNER_STRIP, TRACK, Drawing, Mos, gate_stack, riser, tap_column,
+                  tap_strip, write_block)
 
-from draw import (CONT, END_STRIP, INNER_STRIP, TRACK, Drawing, Mos, gate_stack, riser,
-                  tap_column, tap_strip)
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # FLOORPLAN (um)
 PITCH = 16.0                    # one ring stage and its shifter
@@ -277,12 +273,5 @@ def draw(name="ring"):
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/ring.gds")
-    args = parser.parse_args()
-    draw().write(args.out)
-
-
 if __name__ == "__main__":
-    main()
+    write_block(draw, "ring")

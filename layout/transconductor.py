@@ -1,9 +1,5 @@
-import argparse
-from pathlib import Path
+from draw import Drawing, Mos, gate_stack, resistor_row, riser, tap_strip, write_block
 
-from draw import Drawing, Mos, gate_stack, resistor_row, riser, tap_strip
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # INPUT PAIR (um)
 UNIT_PITCH = 4.2                # one two-finger unit in its own well slot
@@ -312,12 +308,5 @@ def draw(name="transconductor"):
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/transconductor.gds")
-    args = parser.parse_args()
-    draw().write(args.out)
-
-
 if __name__ == "__main__":
-    main()
+    write_block(draw, "transconductor")
