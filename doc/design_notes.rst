@@ -315,6 +315,12 @@ were drawn.
   fails the gate loop's start-up at slow (5.2 fF gave 26 us against 20 us),
   because the middle node recovers from its disabled level at the
   pseudo-resistor's nearly constant current.
+- The trim's temperature ratios (0.929 and 1.106 for -20 and 85 C against
+  27 C) were characterised at typical and code 7 before the blocks were
+  drawn, from ``rest_frequency`` with ``signoff sim`` and the 27 C frequency
+  interpolated between the probes. The first CI run with every block drawn
+  gives 0.930 and 1.102 at code 8, which pick the same codes at all three
+  corners, and the rest frequency stays 1.30 MHz or more inside each limit.
 - The extracted coupling capacitances doubled the CPU time of every transient
   of the front end with ngspice's default solver, at the same number of time
   points and iterations. KLU halves it again, so every transient deck of the
