@@ -90,7 +90,7 @@ signoff: venv rtl layout
 
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-CROSSED_BENCHES := ring_edges front_end_noise startup bias_startup loop_gain rest_frequency
+CROSSED_BENCHES := ring_edges front_end_noise startup bias_startup loop_gain rest_frequency input_node
 CROSSED_CORNERS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 crossed: venv rtl layout
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
