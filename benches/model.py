@@ -3,9 +3,11 @@
 import dataclasses
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from benches import supply_rejection
 from osscar import channel, measure, model, spice, trim
 
 RING_REST = 0.45  # ring supply guess for the first operating point
@@ -23,6 +25,10 @@ STEP_SETTLE = 40e-9
 STEP_PERIODS = 6
 GATE_OFFSET = 10e-3  # volts in series with one stage device's gate
 REST_GUESS_HZ = 30e6
+
+# SUPPLY RUNS
+SUPPLY_SEEDS = (1, 2, 3, 4, 5)  # the seeds of signoff's five samples
+SUPPLY_SWEEP = "ac dec 50 10 100k"
 
 
 class NetlistError(ValueError):
@@ -247,12 +253,65 @@ def noise_deck(freq_code, gain_code, ring_volts):
     return body
 
 
-def _replace_param(body, name, value):
+def _replace_param(body, name, value, source="benches/front_end_noise.sp"):
     pattern = re.compile(rf"(?im)^(\.param\b.*?\b{name}=)([-+0-9.eE]+)")
     found = pattern.findall(body)
     if len(found) != 1:
-        raise spice.SimulationError(f"benches/front_end_noise.sp sets {name} {len(found)} times")
+        raise spice.SimulationError(f"{source} sets {name} {len(found)} times")
     return pattern.sub(lambda match: f"{match.group(1)}{value:.6g}", body)
+
+
+def supply_deck(freq_code, gain_code, ring_volts):
+    """The supply-rejection bench at this part's codes and ring voltage, swept over the band."""
+    source = "benches/supply_rejection.sp"
+    lines = (spice.ROOT / source).read_text().splitlines()
+    if len(lines) < 3 or lines[-1].strip().lower() != ".end":
+        raise spice.SimulationError(f"{source} must end with .end")
+    body = "\n".join(lines[1:-1])
+    for name, value in (("gain_code", gain_code), ("freq_code", freq_code),
+                        ("ring_rest", ring_volts)):
+        body = _replace_param(body, name, value, source)
+    body, count = re.subn(r"(?im)^ac\s.*$", SUPPLY_SWEEP, body)
+    if count != 2:
+        raise spice.SimulationError(f"{source} runs {count} .ac analyses, expected two")
+    return body
+
+
+# MISMATCH HEADER
+
+LIBRARY_LINE = re.compile(r"(?i)^\s*\.lib\s+(\S+)\s+(\S+)\s*$")
+SEED_LINE = re.compile(r"(?i)^\s*\.option\s+seed\s*=.*$")
+
+
+def has_section(path, section):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read {path}: {error}") from error
+    return re.search(rf"(?im)^\s*\.lib\s+{re.escape(section)}\s*$", text) is not None
+
+
+def mismatch_header(text, seed):
+    """The corner's header as signoff writes it for the mismatch sample of this seed.
+
+    A sampled run of signoff takes SECTION_mismatch in place of each library's
+    SECTION wherever the library holds one, and sets .option seed to the sample's
+    number.
+    """
+    lines = text.splitlines()
+    libraries = seeds = 0
+    for index, line in enumerate(lines):
+        match = LIBRARY_LINE.match(line)
+        if match and has_section(match.group(1), f"{match.group(2)}_mismatch"):
+            lines[index] = f"{line.rstrip()}_mismatch"
+            libraries += 1
+        elif SEED_LINE.match(line):
+            lines[index] = f".option seed={seed}"
+            seeds += 1
+    if libraries == 0 or seeds != 1:
+        raise spice.SimulationError(f"the header has {libraries} libraries with mismatch "
+                                    f"and {seeds} seed lines, expected some and one")
+    return "\n".join(lines) + "\n"
 
 
 # RUNS
@@ -336,6 +395,25 @@ def run_noise(corner, freq_code, gain_code, ring_volts):
     return data[:, 0], data[:, 1]
 
 
+def run_supply(corner, freq_code, gain_code, ring_volts):
+    """The front end's supply transfer in each mismatch sample, keyed by seed."""
+    deck = supply_deck(freq_code, gain_code, ring_volts)
+    files = [supply_rejection.SIGNAL_FILE, supply_rejection.RIPPLE_FILE]
+    transfers = {}
+    for seed in SUPPLY_SEEDS:
+        header = corner.folder / f"model_supply{seed}.mismatch.spice"
+        header.write_text(mismatch_header(corner.header.read_text(), seed))
+        spice.run(dataclasses.replace(corner, header=header), f"model_supply{seed}", deck,
+                  files=files)
+        signal_freq, signal_p, signal_n = supply_rejection.read_transfer(corner.folder / files[0])
+        ripple_freq, ripple_p, ripple_n = supply_rejection.read_transfer(corner.folder / files[1])
+        if not np.array_equal(signal_freq, ripple_freq):
+            raise spice.SimulationError(f"model_supply{seed}: the two sweeps' frequencies differ")
+        transfers[seed] = model.SupplyTransfer(signal_freq, ripple_n - ripple_p,
+                                               signal_n - signal_p)
+    return transfers
+
+
 def run_gain(corner, freq_code, gain_code):
     gain = trim.measure_gain(corner, freq_code, gain_code, vdd=None, temp=None,
                              name="model_gain")
@@ -355,6 +433,12 @@ def main():
     ring, sensitivity, rest = run_ring(corner, point["rest_current_ua"] * 1e-6)
     pmos, nmos = run_stage(corner, rest[1])
     noise_freq, noise_density = run_noise(corner, freq_code, gain_code, rest[1])
+
+    # SUPPLY RIPPLE
+    # Identical halves would cancel the ripple, so the difference between the rings
+    # exists only through mismatch. The bench forms the headers of signoff's five
+    # sampled runs for its own .ac runs and keeps the worst sample.
+    transfers = run_supply(corner, freq_code, gain_code, rest[1])
     transistor_gain, gain_input = run_gain(corner, freq_code, gain_code)
 
     channel_model = model.Channel(node, transconductor, ring,
@@ -362,6 +446,7 @@ def main():
                                   noise_freq, noise_density)
     figures = model.report(channel_model, transistor_gain, gain_input, trim.GAIN_LEVEL,
                            corner.folder)
+    figures.update(model.supply_figures(transfers, figures["front_end_uvrms"] * 1e-6))
     print(f"ring_alone_mhz = {rest[0] / 1e6:.6g}")
     print(f"ring_volts = {rest[1]:.6g}")
     print(f"pmos_sensitivity_mhz_per_v = {sensitivity.pmos / 1e6:.6g}")

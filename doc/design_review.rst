@@ -225,7 +225,7 @@ The landed design was read and run at typical and slow, its front end over
 eight mismatch seeds, and a clean clone's CI was run with an empty HOME.
 M1 to M11 are on the landed design. P1 to P5 come from a review of the
 revised plan alone. M6, M9, M11 and P1 to P3 belong to the second input-node
-design and wait for it.
+design, whose runs cover them below.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +307,16 @@ design and wait for it.
      - The pseudo-resistor sets the noise, the input corner and the
        distortion at 100 Hz.
      - serious
-     - Waits for the second input-node design.
-     - not covered yet; ``signoff/pending``
+     - A MOS-capacitor replica of the input gate, held at vcm by an
+       amplifier, makes a copy of its tunnelling current, and a matched sink
+       draws it from each input. The pseudo-resistor runs about six times
+       under its first conductance. Front-end noise is 33.5 uV at typical
+       and 27 C (52.9 before), the input corner 17 to 73 Hz (100 to 247
+       before) and the 100 Hz distortion is on the model. The conductance
+       misses 0.39 nS at typical and fast (N3, N4).
+     - ``front_end_noise`` (attempt 4), ``input_node`` rows
+       ``input_conductance`` and ``input_corner``, the model's
+       ``thd_100hz``; ``signoff/pending``
    * - M10
      - ``make`` on a fresh clone stopped after the flow, because nothing
        built the layout before the channel run.
@@ -319,9 +327,13 @@ design and wait for it.
    * - M11
      - At ff, 1.08 V and 85 C the input DC error is 25 mV against 20 mV.
      - moderate
-     - Waits for the second input-node design, whose budgets are checked at
-       the crossed corners.
-     - not covered yet; ``signoff/pending``
+     - The cancellation removes most of the 70 pA there. ``make crossed``
+       runs ``input_node`` at the four crossed corners: the DC error is 0.2
+       to 15.7 mV, 6.6 mV at ff, 1.08 V and 85 C, and the residual at most
+       6.0 pA (every block from its layout).
+     - ``input_node_dc_error`` at every corner and temperature,
+       ``input_node_dc_error_mismatch``, ``input_dc_error`` in
+       ``signoff/bias.toml``, and ``make crossed``
    * - P1
      - A supply-rejection row from static runs would see only the DC path.
      - serious
@@ -332,13 +344,21 @@ design and wait for it.
      - A filtered cancelling source would arrive milliseconds after the
        settle release.
      - serious
-     - Waits for the second input-node design.
-     - not covered yet
+     - The quantizer holds ``settle`` for 32768 clk periods (10.92 ms), and
+       the cancellation settles while the inputs are held (N1). It is within
+       0.6 to 2.2 % of its final current at the release, and the inputs stay
+       within 2 mV of their final level 0 to 15.4 ms after it.
+     - ``cancel_at_release`` and ``input_settling`` (``input_release``,
+       every corner, -20 and 85 C); ``logic_bench``
    * - P3
      - The DC-error budget ignored the conductance's spread.
      - serious
-     - Waits for the second input-node design.
-     - not covered yet
+     - Both ends of the conductance are printed (0.22 nS at slow and -20 C,
+       0.95 nS at fast and 85 C), and the residual is held to the lowest
+       times 20 mV (4.4 pA). It reaches 4.6 pA at slow and 85 C and 7.3 pA at
+       fast and 85 C, where the conductance is higher, and the DC error stays
+       within 17.8 mV.
+     - ``input_residual`` and ``input_node_dc_error``; ``signoff/pending``
    * - P4
      - An aim of 1.4 MHz for the rest-frequency margin left no room.
      - moderate
@@ -350,3 +370,51 @@ design and wait for it.
      - The power table follows the measured split with the named saving, and
        each configuration has a CPU budget.
      - ``power``; ``doc/cpu_time.rst``
+
+Second input-node design
+------------------------
+
+The cases below were found by running the second input-node design while it
+was built (schematic first, then every block from its layout). N1 changes
+the quantizer's timing in the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A precharge within the 1.33 us of ``settle`` must measure about 22 pA
+       to 10 %. That is about 180 electrons, so shot noise alone is 7 %, and
+       the replica's node slews by a few mV a microsecond.
+     - serious
+     - The quantizer holds ``settle`` for 32768 clk periods after its words
+       start, and the words keep their timing. The part is muted for its
+       first 10.9 ms.
+     - ``cancel_at_release``, ``logic_bench``, ``reset_test``
+   * - N2
+     - A sink of a few pA with its gate above its source does not exist in
+       lv NMOS: 2/8 um at Vgs = 0 carries 7.3 nA at fast and 85 C.
+     - serious
+     - The sinks have their gates on vss and share a source that the loop
+       holds 0.08 to 0.27 V above vss.
+     - ``input_node`` at 85 C, ``cancel_loop``
+   * - N3
+     - The replica at zero drain voltage misses the input PMOS's
+       gate-to-drain voltage, which follows vcm. Its current is 0.82 to 1.41
+       of the gate current over the corners.
+     - serious
+     - None that holds at the crossed corners (``doc/attempts``,
+       input conductance 1 to 3). The pseudo-resistor is kept at 0.22 to
+       0.95 nS so that the DC error holds.
+     - ``input_node``; ``signoff/pending``
+   * - N4
+     - At fast and 85 C the gate current's own dependence on the input
+       voltage is 0.18 to 0.35 nS, most of the 0.39 nS budget.
+     - moderate
+     - None. A perfect replica would still leave about 0.45 nS there.
+     - ``input_node``; ``signoff/pending``

@@ -495,3 +495,102 @@ def report(channel, transistor_gain, gain_input, level, folder):
     figures["input_shift_100hz_mv"] = max(shift for shift, _ in low.settling) * 1e3
     figures["settle_periods"] = max(periods for _, periods in full.settling + low.settling)
     return figures
+
+
+# SUPPLY RIPPLE
+# The front end's transfer from the board supply to the rings' difference is referred
+# to the source by its differential signal transfer, both from .ac runs over frequency.
+
+RIPPLE_PP = 0.1  # volts on the board supply
+RIPPLE_HZ = 217.0  # GSM burst rate
+AUDIO_LOW = 20.0
+AUDIO_HIGH = 20e3
+LIMIT_POINTS = 2000
+
+
+@dataclass(frozen=True)
+class SupplyTransfer:
+    freq: np.ndarray
+    ripple: np.ndarray  # complex, i(ring_n) - i(ring_p) per volt of board supply
+    signal: np.ndarray  # complex, the same per volt of differential input at the source
+
+    def __post_init__(self):
+        if self.freq.ndim != 1 or self.freq.size < 2 or np.any(np.diff(self.freq) <= 0):
+            raise ModelError("the supply transfer needs a rising frequency sweep")
+        for name in ("ripple", "signal"):
+            values = getattr(self, name)
+            if values.shape != self.freq.shape or not np.all(np.isfinite(values)):
+                raise ModelError(f"the supply transfer's {name} must be finite at every frequency")
+        if np.any(self.signal == 0):
+            raise ModelError("the differential signal transfer must not vanish")
+
+    def referred(self, freq):
+        """Ripple at the source, in volts per volt of board supply.
+
+        Real and imaginary parts are interpolated on log frequency apart, so a
+        null in the difference between the halves is not smoothed away.
+        """
+        freq = np.asarray(freq, dtype=float)
+        if np.any(freq < self.freq[0]) or np.any(freq > self.freq[-1]):
+            raise ModelError("a ripple frequency lies outside the supply transfer's sweep")
+        scale = np.log(self.freq)
+
+        def at(values):
+            return (np.interp(np.log(freq), scale, values.real)
+                    + 1j * np.interp(np.log(freq), scale, values.imag))
+        return np.abs(at(self.ripple) / at(self.signal))
+
+
+def square_ripple_rms(transfer, peak_to_peak=RIPPLE_PP, hz=RIPPLE_HZ,
+                      low=AUDIO_LOW, high=AUDIO_HIGH):
+    """A-weighted level at the source of a square wave on the board supply.
+
+    A square wave of peak_to_peak carries 2 peak_to_peak / (pi k) at each odd
+    harmonic k. Harmonics inside low..high count.
+    """
+    orders = np.arange(1, int(high // hz) + 1, 2)
+    harmonics = orders * hz
+    inside = harmonics >= low
+    if not np.any(inside):
+        raise ModelError(f"a {hz} Hz square wave has no harmonic from {low} to {high} Hz")
+    orders, harmonics = orders[inside], harmonics[inside]
+    amplitude = 2 * peak_to_peak / (math.pi * orders)
+    level = amplitude * transfer.referred(harmonics) * measure.a_weighting(harmonics)
+    return math.sqrt(float(np.sum(level ** 2)) / 2)
+
+
+def ripple_limit(transfer, noise_rms, low=AUDIO_LOW, high=AUDIO_HIGH, points=LIMIT_POINTS):
+    """Largest sine on the board supply, peak to peak, that stays under noise_rms.
+
+    The sine's A-weighted level at the source must stay under the front end's
+    A-weighted noise at every frequency from low to high. Returns the limit and
+    the frequency that sets it.
+    """
+    if not noise_rms > 0:
+        raise ModelError(f"the noise level {noise_rms} must be positive")
+    grid = np.geomspace(low, high, points)
+    per_volt = transfer.referred(grid) * measure.a_weighting(grid) / (2 * math.sqrt(2))
+    worst = int(np.argmax(per_volt))
+    if not per_volt[worst] > 0:
+        raise ModelError("no ripple reaches the source")
+    return noise_rms / float(per_volt[worst]), float(grid[worst])
+
+
+def supply_figures(transfers, noise_rms):
+    """The worst of the mismatch samples for the square wave and for the sine limit.
+
+    transfers maps each sample's seed to its SupplyTransfer.
+    """
+    if not transfers:
+        raise ModelError("the supply figures need at least one mismatch sample")
+    levels = {seed: square_ripple_rms(transfer) for seed, transfer in transfers.items()}
+    limits = {seed: ripple_limit(transfer, noise_rms) for seed, transfer in transfers.items()}
+    level_seed = max(levels, key=levels.get)
+    limit_seed = min(limits, key=lambda seed: limits[seed][0])
+    return {
+        "supply_ripple_uvrms": levels[level_seed] * 1e6,
+        "supply_ripple_seed": level_seed,
+        "ripple_limit_mvpp": limits[limit_seed][0] * 1e3,
+        "ripple_limit_hz": limits[limit_seed][1],
+        "ripple_limit_seed": limit_seed,
+    }

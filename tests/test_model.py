@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import model as bench
-from osscar import model
+from osscar import measure, model
 from osscar.model import ModelError
 
 STEP = 1 / model.CLOCK_HZ
@@ -235,3 +235,127 @@ def test_sweep_stops_half_a_step_past_the_last_level():
     words = line.split()
     assert float(words[3]) == pytest.approx(grid[-1] + bench.INPUT_STEP / 2)
     assert float(words[7]) == pytest.approx(bench.DRAIN_VOLTS[-1] + 0.025)
+
+
+# SUPPLY RIPPLE
+
+def flat_transfer(referred=0.1, freq=(10.0, 100e3)):
+    freq = np.asarray(freq, dtype=float)
+    signal = np.full(freq.size, 400e-6 - 50e-6j)
+    return model.SupplyTransfer(freq, referred * signal * 1j, signal)
+
+
+def transfer_at(ripple_by_freq):
+    """A transfer whose referred ripple is given at each frequency of its sweep."""
+    freq = np.array(sorted(ripple_by_freq))
+    signal = np.full(freq.size, 400e-6 + 0j)
+    return model.SupplyTransfer(freq, signal * np.array([ripple_by_freq[f] for f in freq]), signal)
+
+
+def test_referred_ripple_of_a_flat_transfer():
+    assert flat_transfer(0.1).referred([217.0, 5e3]) == pytest.approx([0.1, 0.1], rel=1e-9)
+
+
+def test_a_null_between_sweep_points_is_kept():
+    transfer = transfer_at({100.0: 0.2, 400.0: -0.2})
+    assert transfer.referred([200.0])[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_transfer_refuses_bad_sweeps():
+    freq = np.array([10.0, 100.0, 1e3])
+    good = np.full(3, 1e-4 + 0j)
+    with pytest.raises(ModelError):
+        model.SupplyTransfer(freq[::-1], good, good)
+    with pytest.raises(ModelError):
+        model.SupplyTransfer(freq, np.array([1e-5, np.nan, 1e-5]) + 0j, good)
+    with pytest.raises(ModelError):
+        model.SupplyTransfer(freq, good, np.array([1e-4, 0, 1e-4]) + 0j)
+    with pytest.raises(ModelError):
+        flat_transfer(freq=(100.0, 1e3)).referred([50.0])
+
+
+def test_square_wave_fundamental_alone():
+    # only the fundamental lies in the band: 4/pi of half the peak to peak, at 1 kHz
+    level = model.square_ripple_rms(flat_transfer(0.1), 0.1, 1e3, low=500, high=2e3)
+    expected = 2 * 0.1 / math.pi * 0.1 * measure.a_weighting(1e3) / math.sqrt(2)
+    assert level == pytest.approx(expected, rel=1e-9)
+    assert measure.a_weighting(1e3) == pytest.approx(1.0, abs=2e-3)
+
+
+def test_square_wave_third_harmonic_carries_a_third():
+    transfer = transfer_at({10.0: 0.0, 400.0: 0.0, 651.0: 0.3, 900.0: 0.0, 100e3: 0.0})
+    level = model.square_ripple_rms(transfer, 0.1, 217.0)
+    expected = 2 * 0.1 / (3 * math.pi) * 0.3 * measure.a_weighting(651.0) / math.sqrt(2)
+    assert level == pytest.approx(expected, rel=1e-9)
+
+
+def test_square_wave_below_the_band_fails():
+    with pytest.raises(ModelError):
+        model.square_ripple_rms(flat_transfer(), 0.1, 8e3, low=9e3, high=20e3)
+
+
+def test_ripple_limit_at_a_peak_of_the_transfer():
+    transfer = transfer_at({10.0: 0.0, 900.0: 0.0, 1e3: 0.1, 1.1e3: 0.0, 100e3: 0.0})
+    limit, hz = model.ripple_limit(transfer, 50e-6)
+    # a sine of P peak to peak is P / (2 sqrt 2) rms
+    assert limit == pytest.approx(50e-6 * 2 * math.sqrt(2) / 0.1, rel=0.01)
+    assert hz == pytest.approx(1e3, rel=0.01)
+
+
+def test_ripple_limit_falls_as_the_transfer_rises():
+    low, _ = model.ripple_limit(flat_transfer(0.2), 50e-6)
+    high, _ = model.ripple_limit(flat_transfer(0.1), 50e-6)
+    assert high == pytest.approx(2 * low, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.ripple_limit(flat_transfer(0.1), 0.0)
+
+
+def test_supply_figures_take_the_worst_sample_in_either_order():
+    quiet, loud = flat_transfer(0.05), flat_transfer(0.2)
+    for transfers, seed in (({1: quiet, 2: loud}, 2), ({1: loud, 2: quiet}, 1)):
+        found = model.supply_figures(transfers, 50e-6)
+        assert found["supply_ripple_seed"] == seed
+        assert found["ripple_limit_seed"] == seed
+        assert found["supply_ripple_uvrms"] == pytest.approx(
+            model.square_ripple_rms(loud) * 1e6, rel=1e-9)
+        assert found["ripple_limit_mvpp"] == pytest.approx(
+            model.ripple_limit(loud, 50e-6)[0] * 1e3, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.supply_figures({}, 50e-6)
+
+
+# MISMATCH HEADER
+
+def libraries(folder):
+    (folder / "corner_mos.lib").write_text(".LIB mos_tt\n.ENDL mos_tt\n.LIB mos_tt_mismatch\n"
+                                           ".ENDL mos_tt_mismatch\n")
+    (folder / "corner_dio.lib").write_text(".LIB dio_tt\n.ENDL dio_tt\n")
+    return (f"* nokit typical\n.lib {folder}/corner_mos.lib mos_tt\n"
+            f".lib {folder}/corner_dio.lib dio_tt\n.option seed=1 \n.temp 27\n.param vdd=1.2\n")
+
+
+def test_mismatch_header_takes_each_mismatch_section_and_the_seed(tmp_path):
+    lines = bench.mismatch_header(libraries(tmp_path), 4).splitlines()
+    assert f".lib {tmp_path}/corner_mos.lib mos_tt_mismatch" in lines
+    assert f".lib {tmp_path}/corner_dio.lib dio_tt" in lines
+    assert ".option seed=4" in lines
+    assert ".temp 27" in lines and ".param vdd=1.2" in lines
+
+
+def test_mismatch_header_without_a_seed_or_a_mismatch_section_fails(tmp_path):
+    text = libraries(tmp_path)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.mismatch_header(text.replace(".option seed=1 \n", ""), 2)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.mismatch_header(text.replace("mos_tt\n.lib", "dio_tt\n.lib").replace(
+            "corner_mos.lib", "corner_dio.lib"), 2)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.mismatch_header(text.replace("corner_mos.lib", "absent.lib"), 2)
+
+
+def test_supply_deck_sweeps_both_runs_at_the_part_codes():
+    deck = bench.supply_deck(12, 3, 0.47)
+    assert deck.count(bench.SUPPLY_SWEEP) == 2
+    assert "ac lin" not in deck
+    assert "gain_code=3" in deck and "freq_code=12" in deck and "ring_rest=0.47" in deck
+    assert deck.rstrip().endswith(".endc")
