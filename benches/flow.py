@@ -34,7 +34,7 @@ CORNER_LIBS = {
 TOOLS = ("make", "yosys", "openroad", "klayout", "iverilog", "vvp")
 
 # Power workload: both rings swing +-2 MHz about their 30 MHz rest in antiphase, about
-# 13% of full scale, over 48 clk periods after the words start.
+# 13% of full scale, over 48 clk periods after settle has fallen.
 WORKLOAD_PERIODS = 48
 WORKLOAD_SWING_MHZ = 2.0
 DUMP_FROM_PERIOD = 12

@@ -106,13 +106,13 @@ foreach half p n
 end
 echo "(igs and igd are the input gate tunnelling current, idid the channel; the rest of a device is mostly flicker)"
 
-foreach device xbias.xouter_p xbias.xinner_p xbias.xouter_n xbias.xinner_n xbias.xfollow_p xbias.xdrop_p xbias.xref_p xbias.xsource_p xbias.xfollow_n xbias.xdrop_n xbias.xref_n xbias.xsource_n xbias.xsettle_pp xbias.xsettle_pn xbias.xgate_replica xbias.xamp_tail xbias.xamp_sense xbias.xamp_vcm
+foreach device xbias.xouter_p xbias.xinner_p xbias.xouter_n xbias.xinner_n xbias.xfollow_p xbias.xdrop_p xbias.xref_p xbias.xsource_p xbias.xfollow_n xbias.xdrop_n xbias.xref_n xbias.xsource_n xbias.xsettle_pp xbias.xsettle_pn
   set name = onoise_n.{$device}.nsg13_lv_pmos
   let power = integ(($name/gain)^2*weight)
   let part = sqrt(power[length(power)-1])*1e6
   echo "contribution of $device: $&part uVrms"
 end
-foreach device xbias.xsink_p xbias.xsink_n xbias.xsettle_np xbias.xsettle_nn xbias.xsettle_mp xbias.xsettle_mn xbias.xcancel_p xbias.xcancel_n xbias.xcancel_ref xbias.xamp_mirror xbias.xamp_load
+foreach device xbias.xsink_p xbias.xsink_n xbias.xsettle_np xbias.xsettle_nn
   set name = onoise_n.{$device}.nsg13_lv_nmos
   let power = integ(($name/gain)^2*weight)
   let part = sqrt(power[length(power)-1])*1e6

@@ -58,14 +58,12 @@ vring_n ring_n vss {ring_rest}
 .control
 * OPERATING POINT
 * The residual is the channel current of each pseudo-resistor's input-side device,
-* the part of the gate current that the cancellation leaves.
+* the part of the gate current that the pseudo-resistor carries.
 op
 let error_p = (v(inp)-v(vcm))*1000
 let error_n = (v(inn)-v(vcm))*1000
 let residual_p = @n.xbias.xinner_p.nsg13_lv_pmos[ids]*1e12
 let residual_n = @n.xbias.xinner_n.nsg13_lv_pmos[ids]*1e12
-let cancel_p = @n.xbias.xcancel_p.nsg13_lv_nmos[ids]*1e12
-let cancel_n = @n.xbias.xcancel_n.nsg13_lv_nmos[ids]*1e12
 let worst_error = abs(error_p)
 if abs(error_n) > worst_error
   let worst_error = abs(error_n)
@@ -78,8 +76,6 @@ echo "vcm_v = $&v(vcm)"
 echo "error_p_mv = $&error_p"
 echo "error_n_mv = $&error_n"
 echo "input_dc_error_mv = $&worst_error"
-echo "cancel_p_pa = $&cancel_p"
-echo "cancel_n_pa = $&cancel_n"
 echo "residual_p_pa = $&residual_p"
 echo "residual_n_pa = $&residual_n"
 echo "residual_pa = $&worst_residual"

@@ -43,7 +43,8 @@ xsettle settle_pattern settle vdd_logic 0 logic_driver
 
 * MICROPHONE
 * The rings run steadily within 60 ns, so the staircase starts at 100 ns.
-* Each level is held 250 ns.
+* Each level is held 250 ns, and the last one until the end of the run at 2450 ns,
+* so that the slower ring at slow (8.5 MHz) still shows two edges after settling.
 vmic_p mic_p 0 pwl(0 0 100n 0 101n -0.17 350n -0.17 351n -0.11 600n -0.11 601n -0.05 850n -0.05
 + 851n -0.005 1100n -0.005 1101n 0 1350n 0 1351n 0.005 1600n 0.005 1601n 0.05
 + 1850n 0.05 1851n 0.11 2100n 0.11 2101n 0.17)
@@ -87,7 +88,7 @@ xload_n10 phase_n10 vdd_logic 0 capture_load
 .save v(phase_p0) v(phase_n0) v(mic_p) v(mic_n)
 
 .control
-tran 1n 2350n 0 0.5n
+tran 1n 2450n 0 0.5n
 wrdata waves.txt v(phase_p0) v(phase_n0) v(mic_p) v(mic_n)
 .endc
 .end

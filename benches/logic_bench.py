@@ -77,12 +77,6 @@ COUNTER_CODES = {"p": (7, 8), "n": (9, 10)}
 # range, so a window moved by one state fails.
 COUNTER_LAGS = (None, 5.5, -4.5)
 
-# settle falls on the 32772nd edge after en rises. The rings stop during the long waits
-# before it, because Icarus takes milliseconds to decode each new captured pattern, and
-# each wait ends this many periods before the release, in a row of running rings.
-RELEASE_EDGE = model.SETTLE_PERIODS + 4
-RELEASE_LEAD = 30
-
 
 # STIMULUS PLAN
 # Each row holds for a number of clk periods: ring frequencies in MHz (0 stops the ring,
@@ -129,28 +123,7 @@ def build_plan():
         (5, 52.0, 47.0, {"ring_select": 0}),
         (20, 52.0, 47.0, {}),
     ]
-
-    # SETTLE RELEASE
-    # The first release comes after a restart from en falling mid-count, the second after
-    # en falls once the count has ended.
-    plan += [
-        (RELEASE_EDGE - periods_since_enable(plan) - RELEASE_LEAD, 0.0, 0.0, {}),
-        (2 * RELEASE_LEAD, 30.0, 33.3, {}),
-        (12, 0.0, 0.0, {"en": 0}),
-        (RELEASE_EDGE - RELEASE_LEAD, 0.0, 0.0, {"en": 1}),
-        (2 * RELEASE_LEAD, 33.3, 30.0, {}),
-    ]
     return plan
-
-
-def periods_since_enable(plan):
-    """Clk periods since the start of the last row that raised en."""
-    periods = 0
-    for row_periods, _, _, changes in reversed(plan):
-        periods += row_periods
-        if changes.get("en") == 1:
-            return periods
-    raise ValueError("en never rises in the plan")
 
 
 def ring_edges(segments, start_ps):
@@ -321,12 +294,9 @@ def run(work):
 
 def compare(observed, expected):
     failures = 0
-    words = full_scale = test_sums = releases = 0
-    settle_before = 1
+    words = full_scale = test_sums = 0
     for index, ((settle, valid, data), (want, test_mode)) in enumerate(
             zip(observed, expected), start=1):
-        releases += settle_before and not want.settle
-        settle_before = want.settle
         known = not any(c in "xXzZ" for c in settle + valid + data)
         got = (int(settle, 2), int(valid, 2), int(data, 2)) if known else None
         if got != (want.settle, want.valid, want.data):
@@ -340,7 +310,7 @@ def compare(observed, expected):
             words += 1
             full_scale += abs(model.to_signed(want.data)) == model.WORD_MAX
     print(f"  compared {len(expected)} clk edges: {words} words ({full_scale} at full scale) "
-          f"and {test_sums} test sums, {releases} settle releases, {failures} mismatches")
+          f"and {test_sums} test sums, {failures} mismatches")
     return failures
 
 

@@ -17,11 +17,10 @@ CUTS = (
     ("bias", "xcopy_cascode", 2, "vcm", "vcm_loop"),
     ("bias", "xfollow_p", 2, "middle_p", "middle_p_loop"),
     ("bias", "xfollow_n", 2, "middle_n", "middle_n_loop"),
-    ("bias", "xamp_sense", 2, "rg", "rg_loop"),
     ("mirror", "xinput_cascode", 1, "gate", "gate_loop"),
 )
 
-FIGURES = ("vcm_", "ring_supply_", "track_", "pseudo_", "cancel_", "mirror_")
+FIGURES = ("vcm_", "ring_supply_", "track_", "pseudo_", "mirror_")
 
 
 class CutError(ValueError):
@@ -99,7 +98,7 @@ def main():
     # The overrides follow the deck's own .param lines, and the last definition holds.
     body = "\n".join([deck_body(DECK.read_text())] + parameter_lines(os.environ))
     spice.run(run, "loop_gain", body,
-              files=[f"loop_{probe}.txt" for probe in ("track", "pseudo_p", "pseudo_n", "cancel", "mirror")])
+              files=[f"loop_{probe}.txt" for probe in ("track", "pseudo_p", "pseudo_n", "mirror")])
 
     # Both pseudo-resistors print under one name, so every line is passed on. The
     # measures' own lines are left in the log.

@@ -1,4 +1,4 @@
-Loop gain of the bias's tracking loop, the pseudo-resistors' gate loops, the gate-current cancellation and the mirror's input branch
+Loop gain of the bias's tracking loop, the pseudo-resistors' gate loops and the mirror's input branch
 
 .include parts.sp
 
@@ -55,9 +55,8 @@ cw_irep irep vss 10f
 
 * TIAN PROBES
 * The bench cuts each loop inside its cell before this deck runs: the gates on vcm
-* move to vcm_loop, each follower's gate to middle_p_loop or middle_n_loop, the
-* cancellation amplifier's gate on rg to rg_loop, and the input cascode's drain to
-* gate_loop. Each probe closes its cut at DC. The positive
+* move to vcm_loop, each follower's gate to middle_p_loop or middle_n_loop, and the
+* input cascode's drain to gate_loop. Each probe closes its cut at DC. The positive
 * side is the loop's return and takes the injected current.
 vprobe_track vcm xbias.vcm_loop dc 0 ac 0
 iprobe_track 0 vcm dc 0 ac 0
@@ -65,8 +64,6 @@ vprobe_pseudo_p xbias.middle_p xbias.middle_p_loop dc 0 ac 0
 iprobe_pseudo_p 0 xbias.middle_p dc 0 ac 0
 vprobe_pseudo_n xbias.middle_n xbias.middle_n_loop dc 0 ac 0
 iprobe_pseudo_n 0 xbias.middle_n dc 0 ac 0
-vprobe_cancel xbias.rg xbias.rg_loop dc 0 ac 0
-iprobe_cancel 0 xbias.rg dc 0 ac 0
 vprobe_mirror xmirror.gate_loop xmirror.gate dc 0 ac 0
 iprobe_mirror 0 xmirror.gate_loop dc 0 ac 0
 
@@ -76,10 +73,10 @@ echo "vcm_v = $&v(vcm)"
 echo "ring_supply_v = $&v(ring_p)"
 
 * LOOPS
-set probes = ( track pseudo_p pseudo_n cancel mirror )
-set figures = ( track pseudo pseudo cancel mirror )
-set returns = ( vcm xbias.middle_p xbias.middle_n xbias.rg xmirror.gate_loop )
-foreach index 1 2 3 4 5
+set probes = ( track pseudo_p pseudo_n mirror )
+set figures = ( track pseudo pseudo mirror )
+set returns = ( vcm xbias.middle_p xbias.middle_n xmirror.gate_loop )
+foreach index 1 2 3 4
   set probe = $probes[$index]
   set figure = $figures[$index]
   set return = $returns[$index]

@@ -13,7 +13,6 @@ from osscar import quantizer as model  # noqa: E402
 
 RTL = ROOT / "rtl" / "quantizer.sv"
 CHECK_PERIODS = 12
-HOLD_PERIODS = model.SETTLE_PERIODS + 2 * CHECK_PERIODS  # past the settle release
 SEED = 11
 
 TESTBENCH = """\
@@ -22,12 +21,12 @@ module reset_test;
   localparam int HALF_PERIOD = 166666;
   localparam logic [{bits}-1:0] STATES = {bits}'h{states};  // state s at bits 11 s upwards
 
-  logic        clk = 1'b0, rst_n = 1'bx, rings_on = 1'b0, rings_held = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'bx, rings_on = 1'b0;
   logic        en = 1'bx, test_mode = 1'bx, ring_select = 1'bx;
   logic [10:0] phase_p = 'x, phase_n = 'x;
   logic        settle, valid;
   logic [12:0] data;
-  int          seed = {seed}, unknown = 0, step_p = 0, step_n = 0, edge_count = 0, settle_edge = 0;
+  int          seed = {seed}, unknown = 0, step_p = 0, step_n = 0;
 
   quantizer dut (
       .clk(clk), .rst_n(rst_n), .en(en), .test_mode(test_mode), .ring_select(ring_select),
@@ -36,11 +35,9 @@ module reset_test;
   always #HALF_PERIOD clk = !clk;
 
   // RINGS AFTER RELEASE
-  // The rings are held still for the long wait until settle falls, because Icarus decodes
-  // each new captured pattern slowly.
   initial begin
     wait (rings_on);
-    while (!rings_held) begin
+    forever begin
       phase_p = STATES[11 * step_p +: 11];
       step_p = (step_p + 1) % {steps};
       #1517;
@@ -50,7 +47,7 @@ module reset_test;
   initial begin
     wait (rings_on);
     #389;
-    while (!rings_held) begin
+    forever begin
       phase_n = STATES[11 * step_n +: 11];
       step_n = (step_n + 1) % {steps};
       #1373;
@@ -62,15 +59,6 @@ module reset_test;
     outputs = {{settle, valid, data}};
     for (int i = 0; i < 15; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
-  endtask
-
-  task automatic check_period();
-    @(posedge clk);
-    edge_count++;
-    #1000 count_unknown();
-    if (settle === 1'b0 && settle_edge == 0) settle_edge = edge_count;
-    @(negedge clk);
-    count_unknown();
   endtask
 
   initial begin
@@ -92,10 +80,12 @@ module reset_test;
     @(negedge clk);
     #12345 rst_n = 1'b1;
     count_unknown();
-    repeat ({periods}) check_period();
-    rings_held = 1'b1;
-    repeat ({hold}) check_period();
-    $display("settle fell on clk edge %0d after the reset release", settle_edge);
+    repeat ({periods}) begin
+      @(posedge clk);
+      #1000 count_unknown();
+      @(negedge clk);
+      count_unknown();
+    end
     $display("unknown output bits after reset: %0d", unknown);
     $finish;
   end
@@ -112,7 +102,7 @@ def run(work):
     bits = model.STAGES * model.STEPS
     bench = work / "reset_test.sv"
     bench.write_text(TESTBENCH.format(steps=model.STEPS, bits=bits, states=f"{packed:x}", seed=SEED,
-                                      periods=CHECK_PERIODS, hold=HOLD_PERIODS))
+                                      periods=CHECK_PERIODS))
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-s", "reset_test", "-o", str(work / "reset_test.vvp"),
          str(RTL), str(bench)], capture_output=True, text=True)

@@ -32,11 +32,11 @@ vfreq2 freq_trim2 0 {vdd*(floor(freq_code/4)-2*floor(freq_code/8))}
 vfreq3 freq_trim3 0 {vdd*(floor(freq_code/8)-2*floor(freq_code/16))}
 
 * ENABLE AND SETTLE
-* The quantizer holds settle high for 10.92 ms after en, far beyond this run, so the
-* rings start with their inputs tied to vcm.
+* en rises just after a clk edge (clk rises at 10 ns and every 333 ns after), so
+* settle falls on the fourth edge at 1343 ns, the latest release.
 ven en_pattern 0 pwl(0 0 20n 0 21n {vdd})
 xen en_pattern en vdd_logic 0 logic_driver
-vsettle settle_pattern 0 {vdd}
+vsettle settle_pattern 0 pwl(0 {vdd} 1343n {vdd} 1344n 0)
 xsettle settle_pattern settle vdd_logic 0 logic_driver
 
 * MICROPHONE
@@ -76,10 +76,10 @@ xload_n8 phase_n8 vdd_logic 0 capture_load
 xload_n9 phase_n9 vdd_logic 0 capture_load
 xload_n10 phase_n10 vdd_logic 0 capture_load
 
-.save v(phase_p0) v(phase_n0) v(en)
+.save v(phase_p0) v(phase_n0) v(en) v(settle)
 
 .control
 tran 1n 2320n 0 0.5n
-wrdata waves.txt v(phase_p0) v(phase_n0) v(en)
+wrdata waves.txt v(phase_p0) v(phase_n0) v(en) v(settle)
 .endc
 .end

@@ -35,9 +35,7 @@ frequency and gain and set the two 4-bit trims.
 The bias holds each input at its DC level (vcm) through a MOS
 pseudo-resistor. vcm comes from a replica of one transconductor half, fed by
 the programmable mirror, so the input PMOS carries a fixed multiple of the
-replica current whatever the supply and threshold. A replica of the input
-gate makes a copy of its tunnelling current, and a sink on each input draws
-that copy, so the pseudo-resistor carries only the residual.
+replica current whatever the supply and threshold.
 
 Pins
 ----
@@ -177,40 +175,26 @@ We number clk rising edges from the first one that samples ``en`` high
      - Event
    * - before e
      - ``en`` rises. The mirror, bias and rings start at once.
+   * - e + 3
+     - ``settle`` falls, 1.0 to 1.33 us after ``en``.
    * - e + 6
      - First word with ``valid`` high. It spans the capture interval from
-       edge e + 3 to edge e + 4, 1.0 to 1.33 us after ``en``.
+       edge e + 3 to edge e + 4.
    * - e + 21
      - First test-mode sum when ``test_mode`` is already high.
-   * - e + 32771
-     - ``settle`` falls, 32768 clk periods after the first counted
-       interval, which is 10.92 ms after ``en`` at 3 MHz.
-
-The words are valid from edge e + 6, because the rings run from ``en``.
-Until ``settle`` falls the inputs are held at vcm, so the words carry the
-rest offset and no signal, and the part is muted for its first 10.9 ms.
-The hold gives the bias time to settle its cancelling current while the
-inputs cannot move. The current is about 22 pA, and over a hold of 1.33 us
-it would carry only about 180 electrons.
 
 The rings must oscillate within 2 us of ``en``. The ``startup`` bench
 measured 0.57 to 0.73 us for both rings to stay within 2% of their settled
-period. vcm and the inputs come within 2 mV of their operating point 0.68 to
-0.95 us after ``en`` from every node at 0 V (``bias_startup``, extracted),
-so the first counted interval already sees a settled vcm. The cancelling
-current is within 0.6 to 2.2 % of its final value when ``settle`` falls, and
-both inputs then stay within 2 mV of their final level from 0 to 15.4 ms
-after the release (``input_release``, extracted, every corner at -20 and
-85 C).
+period. vcm and the inputs come within 2 mV of their operating point 0.66 to
+0.94 us after ``en`` from every node at 0 V (``bias_startup``, extracted),
+so the bias has settled before ``settle`` falls. The inputs then take
+milliseconds to reach their operating point above vcm (see the trim
+procedure's wait).
 
 When ``en`` falls before edge f, the rings stop at once while ``settle``
-rises on edge f + 2 and ``valid`` stays high through edge f + 4. The
+rises only on edge f + 2 and ``valid`` stays high through edge f + 4. The
 words registered on edges f + 2 to f + 4 span the stop and must be
-discarded. A new rise of ``en``, or a reset, restarts the hold, so
-``settle`` falls again on edge e + 32771 counted from the new edge e,
-whether or not the earlier hold had ended. The ``logic_bench`` bench checks
-the release after a restart from a hold in progress and after a hold that
-had ended (RTL in Icarus).
+discarded.
 
 Output word
 ~~~~~~~~~~~
@@ -259,12 +243,11 @@ runs the same search on the transistor benches, with ring frequencies read
 from the transient instead of test-mode sums.
 
 #. Wait. The inputs must have settled to their operating point before any
-   sum is read, because the residual of the gate current moves each input
-   off vcm by up to 18 mV over the corners, with the input node's time
-   constant of 2.2 to 9.4 ms. ``settle`` falls 10.92 ms after ``en``, and
-   sums read before then show the inputs at vcm. Read the first sum at least
-   20 ms after ``settle`` falls, when both inputs are within 2 mV of their
-   level at every corner (at most 15.4 ms, ``input_settling``).
+   sum is read, because the gate current lifts each input above vcm by 8 to
+   15 mV over the corners, with the input node's time constant of 0.64 to
+   1.6 ms, and the ring current is about 4 % lower there than with the inputs
+   at vcm. Read the first sum at least 10 ms after ``settle`` falls, which is
+   six time constants at the slowest corner.
 #. Frequency code. With gain code 8, no input, ``test_mode`` high and
    ``ring_select`` low, read the P ring's sum at frequency codes 4 and 12.
    Each sum gives f = sum x 3 MHz / 352. Interpolate linearly between the
@@ -289,8 +272,8 @@ A sum registered on edge m covers the captures from edge m - 18 to edge
 m - 2. After a trim code change or an input step the tester therefore
 discards the sum in progress and takes a later one. The settling of the
 bias after a trim code change has not been measured. The input step decays
-towards vcm with the input node's time constant, 2.2 to 9.4 ms from the
-corners above, which is at most about 0.25% for each 5.33 us sum. Each level is
+towards vcm with the input node's time constant, 0.64 to 1.6 ms from the
+corners above, which is at most about 0.8% for each 5.33 us sum. Each level is
 therefore read in the first whole sum after its step.
 
 Mode changes

@@ -116,8 +116,8 @@ ring load. Those decks were working decks and are not kept in the project.
   (``bias_startup`` with ``signoff sim``, schematic, codes 0/0), because
   they slew down from vdd through 4.9 pF on the mirror's output current and
   then settle with about 165 ns.
-  The quantizer's words start 1.0 us after ``en``, and the inputs would
-  then be read with a 16 mV error. The mirror's output units
+  The quantizer can release ``settle`` 1.0 us after ``en``, and the inputs
+  would then keep a 16 mV error for milliseconds. The mirror's output units
   and the bias's replica, copy, trim switches and sink diode are now doubled
   and the replica resistors halved, so the bias runs on twice the current
   (about 12 uW more) and settles in 0.73, 0.85 and 0.65 us at typical,
@@ -486,8 +486,7 @@ Benches
   the pseudo-resistors need milliseconds to bring them back, so the probe
   frequency read 21 MHz instead of 27 MHz. The bias settles about 1 us after
   ``en``; the trim now releases ``settle`` at 1.1 us, and the channel's own
-  sequence then released it 1.33 us after ``en`` (10.92 ms since the hold
-  under Input node).
+  sequence releases it 1.33 us after ``en``.
 - Every whole-channel bench first started at ``en`` and measured within a
   few microseconds of the settle release, with the inputs still at vcm. At
   its operating point the gate current lifts each input by 8 to 15 mV, which
@@ -521,60 +520,4 @@ Benches
 - The first channel benches raised ``en`` before the quantizer's reset
   synchroniser had let go, so ``settle`` fell 1.8 us after ``en``. The benches
   now release reset first and raise ``en`` at 0.35 us, which is what a host
-  does, and the words start 1.33 us after ``en``.
-
-Input node
-----------
-
-The second input-node design cancels the input gate's tunnelling current
-instead of conducting it (design review M9). The figures come from
-``input_node``, ``input_release``, ``loop_gain``, ``bias_startup`` and
-``front_end_noise`` with ``signoff sim``, every block from its layout unless
-a note says schematic.
-
-- The plan precharged the cancelling source's filter in the 1.33 us for
-  which ``settle`` was high. About 22 pA over 1.33 us is about 180
-  electrons, so its shot noise alone is 7 %, and the replica's node slews by
-  a few mV a microsecond. The quantizer now holds ``settle`` high for 32768
-  clk periods after its words start (10.92 ms), with a 15-bit counter that
-  stops at its end, and the cancelling current comes within 0.6 to 2.2 % of
-  its final value by the release (``cancel_at_release``). The words keep
-  their timing, and the routed logic's power moved from 195.5 to 197.5 uW
-  (``flow``, with the counter running through the workload).
-- Icarus decodes each new captured phase pattern in about 4 ms of CPU, so
-  ``logic_bench`` stops both rings during its two waits of about 32700 clk
-  periods and runs them again 30 periods before each release. The bench
-  takes about 45 CPU-s for its three counter cases.
-- A sink of a few pA cannot have its gate above its source. A 2/8 um lv NMOS
-  at Vgs = 0 carries 0.32 nA at typical and 27 C and 7.3 nA at fast and
-  85 C. The three sinks have their gates on vss and share one source node,
-  which the loop holds 0.08 to 0.27 V above vss. The sinks copy the
-  reference because their drains sit at vcm like the reference's.
-- The first amplifier took its tail from four pbias units and its load from
-  two nbias units. Their currents differ by about a third, so the replica's
-  gate sat 15 to 20 mV above vcm and its current was 18 % low (schematic).
-  The load is now an NMOS mirror, which holds the gate within 5 mV of vcm.
-- With the pseudo-resistor's reference diodes widened, its gates did not
-  settle within the 25 us of ``bias_startup`` at typical and slow
-  (schematic), because each middle node recovered from the tracker's kick
-  through six times the resistance. A switch now ties each middle node to
-  vcm while ``settle`` is high, and the gates settle in 0.8 to 1.8 us.
-- Drawn with four 0.5/4 um units on ``pbias``, the amplifier's tail slowed
-  ``pbias`` to 1.031 us at slow against the 1.0 us of ``bias_startup``. The
-  tail is now two 0.5/2 um fingers with the same current and a quarter of the
-  gate, and ``pbias`` settles in 0.95 us.
-- The replica's 25 um in six fingers is off the kit's 5 nm grid, so it is
-  drawn and simulated as five of the input pair's 5 um fingers.
-- The replica is a MOS capacitor at zero drain voltage, so it sees the input
-  PMOS's gate-to-source voltage but not its gate-to-drain voltage, which
-  moves with vcm from about -0.13 V at slow to +0.29 V at fast. Its current
-  is 0.82 to 0.93 of the gate current at slow and 1.17 to 1.41 at fast
-  (schematic), and the pseudo-resistor carries the difference. Its
-  conductance is therefore held at 0.22 to 0.95 nS to keep the DC error
-  within 20 mV, against the architecture's 0.39 nS. The three attempts are
-  in ``doc/attempts/input_conductance_*.rst``.
-- The sinks' shared source carries the loop's and the replica's noise to
-  both inputs alike, so it leaves the differential output: the replica, the
-  reference sink and the amplifier print under 1e-5 uV in
-  ``front_end_noise``, and each sink adds its own shot noise (9.3 uV a side
-  at typical and 27 C) as the budget allows.
+  does, and ``settle`` falls 1.33 us after ``en``.

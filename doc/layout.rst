@@ -36,9 +36,9 @@ PNG with the kit's layer colours.
      - 243 / 24
      - ``signoff/mirror.toml``, ``trim_current_step``
    * - bias
-     - 4915 um2
-     - 428 fF
-     - 236 / 116
+     - 4213 um2
+     - 376 fF
+     - 203 / 104
      - ``signoff/bias.toml``, ``input_dc_error``
 
 The figures come from each block's own ``signoff run`` (the ring's from the
@@ -700,20 +700,19 @@ Bias
 ----
 
 The bias (replica, tracking currents, both pseudo-resistors with their gate
-loops, middle-node capacitors and settle switches, the gate-current
-cancellation and the trim logic) is drawn by ``layout/bias.py`` with
-``klayout.db`` in the manner of the ring. Every device is drawn rectangle by
-rectangle, the resistors with the project's own ``Resistor`` strips and the
-capacitors with the ``Mim`` helper from ``layout/draw.py``, and no kit cell or
-PCell is placed. ``layout/plot.py`` renders the GDS into
-``doc/bias_layout.png``.
+loops and middle-node capacitors, settle switches and trim logic) is drawn by
+``layout/bias.py`` with ``klayout.db`` in the manner of the ring. Every device
+is drawn rectangle by rectangle, the resistors with the project's own
+``Resistor`` strips and the capacitors with the ``Mim`` helper from
+``layout/draw.py``, and no kit cell or PCell is placed. ``layout/plot.py``
+renders the GDS into ``doc/bias_layout.png``.
 
 .. image:: bias_layout.png
 
 Floorplan
 ~~~~~~~~~
 
-The block is 73.1 um wide and 67.2 um tall and is drawn in bands, from the
+The block is 73.1 um wide and 57.6 um tall and is drawn in bands, from the
 bottom up:
 
 - the sink rows: five rows of sixteen 0.5/4 um NMOS units for the sink diode
@@ -723,109 +722,68 @@ bottom up:
   both ends. nbias runs on two Metal2 spines over all six gate bars;
 - the source row, one NWell at ``vdd``: ``xsource_diode`` (six units) in the
   middle with ``xsource_p`` and ``xsource_n`` (three units each) on either
-  side. The well reaches up over the middle for the amplifier's tail;
-- the cancellation band: the amplifier's tail, its pair and its NMOS mirror,
-  a substrate tap rail at ``vss``, and the three cancelling sinks in one row
-  above the rail;
-- the loop band: the gate replica, the replica and the copy in the well at
-  ``source`` and the cascode in the well at ``copy`` on the axis, and on each
-  side the reference diode (well at ``level``), the drop and the follower
-  (well at ``follow``), the back-to-back pair (well at ``middle``), the middle
-  node's settle switch and the two input settle switches;
+  side;
+- the loop band: the replica and the copy in the well at ``source`` and the
+  cascode in the well at ``copy`` on the axis, and on each side the reference
+  diode (well at ``level``), the drop and the follower (well at ``follow``),
+  the back-to-back pair (well at ``middle``) and the two settle switches;
 - the logic band: the four trim inverters, the settle inverter and the enable
   pair (``xconnect`` under ``xpullup``), with seven Metal2 tracks between the
   NMOS and PMOS rows for the control pins;
 - the four branch switches, each over its inverter, and the replica ladder,
   both in the NWell at ``vdd`` that also holds the logic PMOS.
 
-The middle-node capacitors ``xcap_p`` and ``xcap_n`` and the compensation
-capacitor ``xcompensate`` sit on Metal5 and TopMetal1 over the sinks, so
-they take no area of their own.
+The two middle-node capacitors ``xcap_p`` and ``xcap_n`` sit on Metal5 and
+TopMetal1 over the source row, each below its own back-to-back pair, so they
+take no area of their own.
 
 In every loop well the body is the devices' source, so each source strip runs
-straight into the well's own N+ tap. The reference diode and the drop are six
-fingers of 4.5 um each. The drop and the follower have their gates below
-them, so ``level`` (reference tap to drop gate) and ``middle`` (pair tap to
-follower gate) each join on one short Metal1 run along the bottom of the
-band. The follower's drain reaches the top sink row's tap rail on Metal3, and
-the follower current comes up from the source row on Metal3. The middle
-node's settle switch (``xsettle_mp``, ``xsettle_mn``) stands just outside the
-pair's well, and the pair's tap rail is carried on in Metal1 to its drain.
+straight into the well's own N+ tap. The drop and the follower have their
+gates below them, so ``level`` (reference tap to drop gate) and ``middle``
+(pair tap to follower gate) each join on one short Metal1 run along the
+bottom of the band. The follower's drain reaches the top sink row's tap rail
+on Metal3, and the follower current comes up from the source row on Metal3.
 
-Each input settle PMOS sits in an arm of the source row's well, so its body
-is ``vdd`` without a tap of its own. The arm passes the cancellation band
-outside the sink row.
-
-Gate-current cancellation
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The three sinks ``xcancel_p``, ``xcancel_ref`` and ``xcancel_n`` (16/3 um,
-one finger each) are drawn with their gates along x and stand side by side in
-one row, in that order from left to right, 3 um apart. All three have the
-same orientation, with the source strip below and the drain strip above. Each
-gate is contacted at both ends and joined there to the tap rail below, so
-every sink looks the same from either side and the row is a mirror image
-about the axis. We drew no dummy sinks, because a fourth and fifth 16 um
-device would not fit the block's width. Each end of the row is a gate
-contact like those between the sinks.
-
-``cs`` is one Metal2 strip over the three source strips, with six Via1 on
-each. The amplifier's output, the mirror's load and the compensation
-capacitor's plate join it from below.
-
-Each input sink's drain strip lies under its own side's input track, so
-``inp`` and ``inn`` each rise 2.2 um on Metal2 from the strip to the track.
-The two risers are mirror images, and so are the rest of both inputs.
-
-``rg`` consists of the reference sink's drain strip, a 1.6 um Metal1 run up
-to the gate replica's gate bar, a 4.6 um Metal3 drop to the sensing gate and
-the compensation capacitor's top plate. It touches no diffusion other than
-the reference sink's drain.
-
-The gate replica ``xgate_replica`` is five fingers of 5 um by 0.2 um, the
-input pair's finger, and shares its last strip with the replica. The
-schematic's 25 um in six fingers would be 4.167 um a finger, which is off the
-kit's 5 nm grid. LVS compares the total width, and the merged netlist holds
-it as ``xgate_replica`` with ``w=5u m=5``. Its gate bar is below it, facing
-the reference sink, and its strips reach a tap of their own above it, which
-joins ``source`` on Metal2 at the replica's Metal3 riser.
-
-The amplifier's tail ``xamp_tail`` is two 0.5/2 um fingers in the source
-row's well, turned face down so that its gates reach the source row's pbias
-bar. They carry the current of four 0.5/4 um units with a quarter of their
-gate area on ``pbias``.
-The pair ``xamp_sense`` and ``xamp_vcm`` is one two-finger device in its own
-well at ``tail``, the tail strip between the gates, with a tap column beside
-it. Both gates are taken out above, ``rg`` to the right and ``vcm`` to the
-left. ``vcm`` comes down on Metal3 between the replica's well and the P
-side's reference well, so it crosses neither ``rg`` nor the sinks' drains.
-``xamp_mirror`` and ``xamp_load`` share one vss strip, with the gate bar
-below.
-
-The compensation capacitor is a 3.5 um square MIM over the reference sink.
-``rg`` is the top plate, reached through an island on the reference drain,
-and the Metal5 plate reaches left to a stack on the ``cs`` strip. Every Via4
-is at least 0.92 um from a MIM.
+Each settle PMOS sits in an arm of the source row's well, so its body is
+``vdd`` without a tap of its own.
 
 Middle-node capacitors
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each pseudo-resistor's gate loop is positive feedback under 0 dB. A kit MIM
-capacitor (``cap_cmim``) from each middle node to ``vss`` holds its peak
-down. A MOS capacitor is not used, because its gate current would flow
-through the pseudo-resistor into the input node.
+Each pseudo-resistor's gate loop is positive feedback under 0 dB, and with
+only its wiring on the middle node (1.31 fF) its peak came within 4.3 to 4.5
+dB of 0 dB. A kit MIM capacitor (``cap_cmim``) from each middle node to
+``vss`` lowers the peak. A MOS capacitor is not used, because its gate
+current would flow through the pseudo-resistor into the input node.
 
 Each capacitor is a 1.25 um square MIM (2.54 fF at typical, of which 0.20 fF
 is the kit's fringe term, 2.31 fF at bcs and 2.78 fF at wcs). The kit's
-minimum is 1.14 um (MIM.a, MIM.f).
+minimum is 1.14 um (MIM.a, MIM.f). The size is held between two rows:
+
+- the gate-loop margin at fast, where the peak is highest and the MIM is
+  smallest, needs at least 1.25 um for 8 dB;
+- the gate loop's start-up at slow needs at most about 1.3 um for 20 us.
+  While ``en`` is low the middle node is held near ``vdd``, and at enable the
+  follower's turn-on kicks it up by about 0.1 V more. It then falls at the
+  pseudo-resistor's nearly constant current of about 90 pA, so its recovery
+  time grows with the middle node's capacitance.
 
 The middle node is the top plate, so the ``vss`` plate shields it from the
-wiring below. Each capacitor sits over the outer end of its side's input
-sink. The top plate's TopMetal1 runs up to a Metal5 island with one TopVia1,
-and a Via1 to Via4 stack takes it down to the Metal1 run that joins the
-pair's tap to the follower's gate. The bottom plate reaches left to the
+wiring below. The top plate's TopMetal1 runs up to a Metal5 island with one
+TopVia1, and a Via1 to Via4 stack takes it down to the Metal1 run that joins
+the pair's tap to the follower's gate. The bottom plate reaches left to the
 follower's drain riser, which is at ``vss``, and joins it through Via4 and
-Via3.
+Via3. Every Via4 is at least 0.81 um from the MIM, and the MIM encloses its
+single Vmim by 0.415 um. The stack and the TopMetal1 add 0.85 fF of wiring to
+each middle node, and the middle node's other wiring is as before.
+
+With the two halves of the pseudo-resistor, the capacitor makes a pole at the
+middle node at 136 kHz at slow, 256 kHz at typical and 478 kHz at fast
+(288, 534 and 978 kHz without the MIM), from an ``.ac`` run with a current
+into ``middle_p`` and ``inp`` held. Above that pole the input sees the two
+halves' conductance rise towards twice its low-frequency value, but the pole
+lies at least 6.8 times above 20 kHz, and the A-weighted front-end noise rose
+by 0.01 % (see Figures).
 
 Matching
 ~~~~~~~~
@@ -834,16 +792,14 @@ The two pseudo-resistors and their gate loops are drawn once, for the N side
 right of the axis, and drawn again through a mirror about x = 0 for the P
 side. The mirror takes in the outer and inner devices, the follower, drop and
 reference diode with their wells and taps, the middle-node capacitor with its
-plates and vias, all three settle switches, each input's riser, the sink and
-source units of each side and every wire between them. The cancelling sinks
-are drawn in one orientation, side by side and mirror-symmetric as a row.
-
-The extracted wiring capacitance agrees to 0.01 fF on ``inp`` and ``inn``
-and on ``middle_p`` and ``middle_n``, and to 0.04 fF on ``follow_p`` and
-``follow_n`` and on ``gate_p`` and ``gate_n``. ``level_p`` carries 0.12 fF
-(1.2 %) more than ``level_n``, most of it to ``vcm``, whose drop to the
-amplifier passes the P side's reference diode. The enable pair and the pins
-of the logic band lie on the P side too.
+plates and vias, both settle switches, the sink and source units of each side
+and every wire between them, so the two sides are exact mirror images. The
+extracted wiring capacitance agrees to 0.01 fF on ``inp`` and ``inn``,
+``middle_p`` and ``middle_n`` and ``follow_p`` and ``follow_n``. ``gate_p``
+carries 0.04 fF (0.7 %) more than ``gate_n``, most of it to ``irep`` and
+``vcm``, because the enable pair and the pins of the logic band lie on the P
+side. The enable pair stands inside the ends of the gate tracks, so its
+``vcm`` riser crosses neither of them.
 
 The replica PMOS is two fingers of 5 um by 0.2 um, the input pair's finger.
 The replica ladder uses the transconductor's 0.5 um rppd strip with the same
@@ -887,14 +843,12 @@ totals differ from the single strips by up to about 0.3 %.
 Wells and taps
 ~~~~~~~~~~~~~~
 
-- The sink rows are ringed by substrate taps, the cancelling sinks and the
-  amplifier's mirror share one substrate tap rail, and the logic NMOS have a
-  tap rail under them.
-- The source row's well with the tail, the logic and ladder well and the
-  settle arms are at ``vdd`` and are joined on Metal3 at both sides.
-- The nine other wells (``source``, ``copy`` and ``tail``, and ``level``,
-  ``follow`` and ``middle`` of each side) are at least 1.8 um from every other
-  well (NW.b1).
+- The sink rows are ringed by substrate taps, and the logic NMOS have a tap
+  rail under them.
+- The source row's well, the logic and ladder well and the settle arms are at
+  ``vdd`` and are joined on Metal3 at both sides.
+- The seven other wells (``source``, ``copy`` and ``level``, ``follow`` and
+  ``middle`` of each side) are at least 1.8 um from every other well (NW.b1).
 - The ladder's body is the ``vdd`` well, as ``rppd``'s third terminal in the
   schematic, which the extracted netlist confirms.
 
@@ -938,7 +892,7 @@ DRC, LVS, the extraction, the area and the row ``input_dc_error`` are from
 ``signoff run signoff/bias.toml`` (SIGNOFF PASS), on Magic's netlist with its
 fingers merged by ``layout/merge_fingers.py`` and the floating resistor that
 ``signoff extract`` gives each rppd body kept, with the transconductor and the
-mirror from their own layouts. The merge keeps the three ``cap_cmim`` lines of
+mirror from their own layouts. The merge keeps the two ``cap_cmim`` lines of
 Magic's netlist as drawn.
 
 .. list-table::
@@ -949,83 +903,56 @@ Magic's netlist as drawn.
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS, Magic and netgen
-     - 116 devices and 12 ports match
+     - 104 devices and 12 ports match
    * - Area (``bias.area_um2``)
-     - 4915 um2 (73.1 x 67.2 um)
+     - 4213 um2 (73.1 x 57.6 um)
    * - Wiring capacitance (``bias.wiring_fF``)
-     - 428 fF
+     - 376 fF
    * - Devices in Magic's netlist
-     - 171 MOS fingers, 62 rppd segments and 3 MIM capacitors
+     - 139 MOS fingers, 62 rppd segments and 2 MIM capacitors
    * - Devices in the merged netlist
-     - 51 MOS, each with its schematic name, 62 rppd segments and 3 MIM
+     - 40 MOS, each with its schematic name, 62 rppd segments and 2 MIM
        capacitors
 
 Wiring capacitance of the main nets (Magic's extraction, the MIM itself not
-counted), against the layout before the cancellation where the net existed:
+counted):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Wiring
-     - Before
    * - ``inp``, ``inn``
-     - 3.54, 3.53 fF
      - 1.96 fF each
-   * - ``rg``
-     - 6.08 fF
-     -
-   * - ``cs``
-     - 16.5 fF
-     -
-   * - ``vcm``
-     - 17.0 fF
-     - 12.4 fF
-   * - ``tail``, ``mirror``
-     - 4.24, 4.25 fF
-     -
    * - ``gate_p``, ``gate_n``
-     - 9.31, 9.29 fF
      - 5.54, 5.50 fF
    * - ``middle_p``, ``middle_n``
-     - 2.55 fF each
      - 2.16 fF each
    * - ``follow_p``, ``follow_n``
-     - 7.86, 7.82 fF
      - 5.44, 5.45 fF
    * - ``level_p``, ``level_n``
-     - 10.24, 10.12 fF
      - 4.25, 4.22 fF
+   * - ``vcm``
+     - 12.4 fF
    * - ``irep``
-     - 3.15 fF
-     - 3.15 fF
+     - 3.1 fF
    * - ``source``
-     - 9.71 fF
-     - 7.75 fF
+     - 7.8 fF
    * - ``nbias``
-     - 156 fF
      - 155 fF
    * - ``pbias``
-     - 22.3 fF
      - 19.7 fF
    * - ``settle``, ``settle_b``
-     - 27.9, 16.9 fF
      - 21.6, 13.4 fF
 
-Each input gained 1.6 fF. Its sink's 16 um drain strip runs 0.65 um under the
-Metal1 along the bottom of its side's loop band, and the input now carries
-0.52 fF to ``level`` and 0.49 fF to ``middle``, against 0.07 fF to
-``middle`` before. The rest of ``inp`` and ``inn`` is to ``vss`` (1.34 fF),
-``vcm`` and ``vdd``. Of ``rg``, 2.00 fF is to ``vss``
-(the reference sink's drain strip beside its own gate), 1.90 fF to ``source``
-(the gate replica's strips beside its gate fingers) and 0.96 fF to ``cs``.
-Almost all of ``cs`` is to ``vss`` (13.5 fF), from the three source strips
-beside their gates and the tap rail, the Metal2 strip and the compensation
-capacitor's Metal5 plate. The reference diode and the drop are 2.5 times as
-wide as before, which accounts for ``gate``, ``level`` and ``follow``.
+Almost all of ``nbias`` is to ``vss`` in the sink rows, where each gate bar
+runs about 70 um beside the source stubs. It is a DC bias node that already
+carries the gates of 88 units, and it is not on the signal path. Each gate
+net gained 0.13 fF with the capacitors, 0.08 fF of it to the ``vss`` plate
+over its Metal3 riser and 0.06 fF to the middle node's stack.
 
 Input DC error (project row ``input_dc_error``, at most 20 mV, gain code 7 and
-frequency code 8, from the same ``signoff run``):
+frequency code 8):
 
 .. list-table::
    :header-rows: 1
@@ -1035,22 +962,24 @@ frequency code 8, from the same ``signoff run``):
      - Gate current a side
      - vcm
    * - typical
-     - 4.95 mV
-     - 17.9 pA
+     - 9.04 mV
+     - 17.7 pA
      - 0.525 V
    * - slow
-     - 9.52 mV
-     - 7.19 pA
+     - 6.54 mV
+     - 7.2 pA
      - 0.322 V
    * - fast
-     - 11.27 mV
-     - 42.7 pA
+     - 12.03 mV
+     - 38.5 pA
      - 0.744 V
 
-The two sides agree to 4 uV.
+The two sides agree to 1 uV. The capacitors carry no DC current, so the
+figures follow only the transconductor's gate current.
 
 Loops and start-up from ``signoff sim signoff/osscar.toml`` (``loop_gain``
-and ``bias_startup``, every block from its layout):
+and ``bias_startup``, every block from its layout, the mirror with its base
+of 52 units):
 
 .. list-table::
    :header-rows: 1
@@ -1062,24 +991,19 @@ and ``bias_startup``, every block from its layout):
      - fast
    * - Gate-loop peak under 0 dB (``pseudo_margin_db``)
      - at least 6 dB
-     - 9.32 dB
-     - 9.89 dB
-     - 8.67 dB
-   * - Cancelling loop phase margin (``cancel_pm_deg``)
-     - at least 60 degrees
-     - 96.2
-     - 102.5
-     - 96.3
-   * - Cancelling loop unity gain
+     - 8.53 dB
+     - 8.97 dB
+     - 8.06 dB
+   * - Frequency of that peak
      -
-     - 0.76 MHz
-     - 0.67 MHz
-     - 0.81 MHz
+     - 0.89 MHz
+     - 0.63 MHz
+     - 1.26 MHz
    * - Tracking loop phase margin (``track_pm_deg``)
      - at least 60 degrees
-     - 102.6
-     - 108.9
-     - 100.1
+     - 99.3
+     - 106.0
+     - 97.1
    * - Mirror loop phase margin (``mirror_pm_deg``)
      - at least 60 degrees
      - 100.9
@@ -1087,24 +1011,28 @@ and ``bias_startup``, every block from its layout):
      - 101.9
    * - Bias start-up (``bias_settle_us``)
      - at most 1.0 us
-     - 0.767 us
-     - 0.951 us
-     - 0.676 us
+     - 0.744 us
+     - 0.935 us
+     - 0.661 us
    * - Gate-loop start-up (``pseudo_settle_us``)
      - at most 20 us
-     - 1.09 us
-     - 1.78 us
-     - 0.77 us
+     - 6.52 us
+     - 19.30 us
+     - 5.93 us
 
-At slow the last node to settle is ``pbias``, whose load the amplifier's tail
-sets (design notes, Input node).
+Without the capacitors the gate-loop peak was 4.42, 4.52 and 4.34 dB under
+0 dB, and the gate loop started in 9.26 us at slow.
+
+Front-end noise (``front_end_noise`` at typical), against the same tree
+without the capacitors: from 46.720 to 46.724 uV at -20 C and from 58.414 to
+58.419 uV at 85 C, a rise of 0.01 %.
 
 Simulation cost
 ~~~~~~~~~~~~~~~
 
 The row's bench is one ``.op`` of the bias with the mirror and the
-transconductor. ngspice takes 3.9 to 4.8 CPU-s a corner on the extracted
-netlists, and about 9 CPU-s with ``signoff sim``'s own work.
+transconductor. ngspice takes 2.0 to 2.8 CPU-s a corner on the extracted
+netlists, and about 8 CPU-s with ``signoff sim``'s own work.
 
 Extraction and simulation cost
 ------------------------------

@@ -1,4 +1,4 @@
-from draw import (CONT, MIM_PLATE, TOP_VIA, TOP_WIDTH, TRACK, Drawing, Mim, Mos, resistor_row,
+from draw import (MIM_PLATE, TOP_VIA, TOP_WIDTH, TRACK, Drawing, Mim, Mos, resistor_row,
                   tap_column, tap_strip, write_block)
 
 
@@ -19,82 +19,47 @@ SOURCE_WELL = (14.0, 16.5)
 SOURCE_TAP = (14.3, 14.66)
 SOURCE_Y = 15.26
 
-# cancellation band, over the source row
-TAIL_X0 = -4.53                 # amplifier tail, over the pbias bar
-TAIL_Y = 16.62
-TAIL_WELL = (-4.84, 13.6, 17.43)
-TAIL_RAIL = (17.2, 17.5)        # vdd of the tail, Metal1
-TAIL_TRACK = 18.0               # tail node, Metal2
-AMP_X0 = -10.05                 # amplifier pair, in its own well at tail
-AMP_Y = 18.61
-AMP_WELL = (-10.95, 18.3, -6.68, 22.92)
-AMP_TAP_X = -10.5
-LOAD_X0 = -20.9                 # amplifier mirror, gate bar below
-LOAD_Y = 22.0
-MIRROR_TRACK = 22.0
-CANCEL_RAIL = (23.4, 23.76)     # vss under the sinks
-SINK_Y = 24.0
-SINK_WIDTH = 16.0
-SINK_LENGTH = 3.0
-SINK_X0S = {"inp": -27.0, "rg": -8.0, "inn": 11.0}
-SENSE_X = -7.83                 # gate of the sensing device, rg down from the reference sink
-REFERENCE_X = -9.21             # gate at vcm
-VCM_DROP_X = -7.1               # vcm down between the replica well and the P reference well
-VCM_JOG = 28.1
-RG_STUB_X = -4.5
-COMPENSATE_X = 0.0
-COMPENSATE_SIDE = 3.5
-RG_ISLAND_X = -3.0
-CS_PLATE_X = -2.9
-
-LOOP_WELL_BOTTOM = 28.0
-LOOP_TAP = (28.31, 28.67)
-LOOP_Y = 29.27                  # devices whose gate bar is above them
-FOLLOW_Y = 28.92                # devices whose gate bar is below them
-FOLLOW_TAP = (35.02, 35.38)
-LOOP_WELL_TOP = 35.7
-LEVEL_X0 = 8.35
-DROP_X0 = 16.35
-FOLLOW_X0 = 22.43
-PAIR_X0 = 26.03
-PAIR_WELL_TOP = 31.2
-SETTLE_M_X0 = 28.71
-SETTLE_P_X0 = 30.58
-SETTLE_N_X0 = 33.58
-SETTLE_WELL = (30.2, 32.98, 31.0)
-GATE_TRACK = 36.2               # gate of each pseudo-resistor, Metal2
-FOLLOW_TRACK = 36.9             # follower current up from the source row, Metal3
+LOOP_WELL_BOTTOM = 18.4
+LOOP_TAP = (18.71, 19.07)
+LOOP_Y = 19.67                  # devices whose gate bar is above them
+FOLLOW_Y = 19.32                # devices whose gate bar is below them
+FOLLOW_TAP = (25.42, 25.78)
+LEVEL_X0 = 6.31
+DROP_X0 = 10.79
+FOLLOW_X0 = 13.35
+PAIR_X0 = 16.95
+SETTLE_P_X0 = 21.5
+SETTLE_N_X0 = 24.5
+SETTLE_WELL = (21.12, 23.9)
+GATE_TRACK = 26.6               # gate of each pseudo-resistor, Metal2
+FOLLOW_TRACK = 27.3             # follower current up from the source row, Metal3
 FOLLOW_RISER_X = 20.22
-FOLLOW_TAP_X = 18.56
-VCM_TRACK = 32.1
-INPUT_TRACK = 29.77
-INPUT_RISER_X = 26.8            # input sink's drain up to the input track, Metal2
-CAP_X = 25.1                    # MIM of each middle node, over the side's input sink
-CAP_Y = 26.38
+FOLLOW_TAP_X = 13.0
+VCM_TRACK = 22.5
+INPUT_TRACK = 20.17
+CAP_X = 16.3                    # MIM of each middle node, over the side's source units
+CAP_Y = 16.78
 CAP_SIDE = 1.25
-MIDDLE_RISER_X = 25.0           # middle node up to TopMetal1, between the follower and the pair
+MIDDLE_RISER_X = 16.2           # middle node up to TopMetal1, between the gate riser and the pair
 
-GATE_REPLICA_X0 = -5.9          # shares its last strip with the replica
 REPLICA_X0 = -3.0
 COPY_X0 = -1.14
 CASCODE_X0 = 2.16
 SOURCE_NET_X = -1.69
-CENTRE_WELL_TOP = 35.4
-CENTRE_TAP = (34.77, 35.13)     # tap over the gate replica
 
 VDD_X = 34.9                    # vdd on Metal3 at both sides
 VSS_X = 35.69                   # vss on Metal3, over the sink's tap columns
 
-LOGIC_TAP = (37.8, 38.2)
-LOGIC_N_Y = 38.8
+LOGIC_TAP = (28.2, 28.6)
+LOGIC_N_Y = 29.2
 TRACKS = ["en", "gain_trim0", "gain_trim1", "gain_trim2", "gain_trim3", "settle", "settle_b"]
-TRACK_Y = 41.8                  # lowest logic track, Metal2; the others follow at TRACK_PITCH
+TRACK_Y = 32.2                  # lowest logic track, Metal2; the others follow at TRACK_PITCH
 TRACK_PITCH = 0.6
-IREP_Y = 40.3
-LOGIC_P_Y = 46.2
-LOGIC_WELL = 45.89
-VDD_RAIL = (47.8, 48.16)
-SWITCH_TOP = 52.6
+IREP_Y = 30.7
+LOGIC_P_Y = 36.6
+LOGIC_WELL = 36.29
+VDD_RAIL = (38.2, 38.56)
+SWITCH_TOP = 43.0
 ENABLE_X = -6.5
 SETTLE_X = -3.5
 
@@ -102,7 +67,7 @@ SETTLE_X = -3.5
 # Each resistor is a serpentine of an even number of equal segments, so both of its
 # ends lie on the lower heads. The segments are shortened by the contact resistance
 # of the extra heads, which keeps each total within 0.04 % of the single strip's.
-LADDER_Y = 53.9
+LADDER_Y = 44.3
 LADDER_X0 = -24.85
 BRANCH_GAP = 0.9                # strip pitch across a branch boundary, clear of Sal.d
 BRANCHES = [("branch0", 32, 10.9), ("branch1", 16, 10.965), ("branch2", 8, 10.97),
@@ -120,19 +85,6 @@ class Mirror(Drawing):
 
     def label(self, layer, text, x, y):
         Drawing.label(self, layer, text, -x, y)
-
-
-class Turned(Drawing):
-    """The same cell with x and y exchanged, for devices whose gates run along x."""
-
-    def __init__(self, drawing):
-        self.layout, self.cell, self.index = drawing.layout, drawing.cell, drawing.index
-
-    def box(self, layer, x1, y1, x2, y2):
-        Drawing.box(self, layer, y1, x1, y2, x2)
-
-    def label(self, layer, text, x, y):
-        Drawing.label(self, layer, text, y, x)
 
 
 def hline(d, layer, x1, x2, y):
@@ -156,12 +108,6 @@ def upper_stack(d, x, y):
     d.via("Via3", x, y)
     d.square("Metal4", x, y, 0.4)
     d.via("Via4", x, y)
-
-
-def end_via(d, x, y):
-    """Via1 near the end of a contact strip, with the Metal1 it needs as an endcap."""
-    d.square("Metal1", x, y, 0.29)
-    d.via("Via1", x, y)
 
 
 def drain_patch(d, device, x, top):
@@ -253,155 +199,36 @@ def draw_sources(d):
     return bar
 
 
-def draw_cancel(d, pbias_y, gate_y):
-    """Amplifier and the three matched sinks between the source row and the loop band.
-
-    Returns the height of the sinks' drain strips.
-    """
-    # amplifier tail, four units' current in two short fingers, whose gates reach down to the pbias bar
-    d.box("NWell", TAIL_WELL[0], SOURCE_WELL[1] - 0.1, TAIL_WELL[1], TAIL_WELL[2])
-    tail = Mos(d, TAIL_X0, TAIL_Y, 0.5, 2.0, 2, True, -1)
-    d.box("pSD", tail.left - 0.18, pbias_y - 0.2, tail.right + 0.18, tail.low)
-    for gate in tail.gates:
-        d.box("GatPoly", gate, pbias_y - 0.18, gate + tail.l, tail.high + 0.2)
-    drains = tail.strips[1::2]
-    for strip in tail.strips[::2]:
-        d.stub(strip, tail.metal[0], TAIL_RAIL[1])
-    d.box("Metal1", tail.strips[0] - 0.13, TAIL_RAIL[0], tail.strips[-1] + 0.13, TAIL_RAIL[1])
-    for x in (tail.strips[0], tail.strips[-1]):
-        d.via("Via1", x, sum(TAIL_RAIL) / 2)
-        d.via("Via1", x, sum(SOURCE_TAP) / 2)
-        vline(d, "Metal2", x, sum(SOURCE_TAP) / 2, sum(TAIL_RAIL) / 2)
-    for x in drains:
-        d.stub(x, pbias_y + 0.36, tail.metal[1])
-        d.via("Via1", x, pbias_y + 0.56)
-        vline(d, "Metal2", x, pbias_y + 0.56, TAIL_TRACK)
-
-    # amplifier pair in its own well at tail, both gates taken out above
-    d.box("NWell", *AMP_WELL)
-    amp = Mos(d, AMP_X0, AMP_Y, 4.0, 1.0, 2, True, +1)
-    tap_column(d, AMP_TAP_X, AMP_Y, amp.high, ptap=False)
-    mirror, tail_net, cs = amp.strips
-    pad_y = amp.high + 0.37
-    for gate in amp.gates:
-        d.box("GatPoly", gate, amp.far, gate + amp.l, pad_y + 0.15)
-        x = gate + amp.l / 2
-        d.square("Cont", x, pad_y, CONT)
-        d.box("Metal1", x - 0.15, pad_y - 0.17, x + 0.15, pad_y + 0.17)
-        stack(d, x, pad_y)
-    tap_y = AMP_Y + 0.29
-    for x in (AMP_TAP_X, tail_net):
-        d.via("Via1", x, tap_y)
-        vline(d, "Metal2", x, TAIL_TRACK, tap_y)
-    hline(d, "Metal2", AMP_TAP_X, drains[-1], TAIL_TRACK)
-
-    # amplifier mirror, the load's drain on the left
-    load = Mos(d, LOAD_X0, LOAD_Y, 1.0, 4.0, 2, False, -1)
-    load_bar = load.gate_bar()
-    output, ground, diode = load.strips
-    d.stub(ground, load.metal[0], CANCEL_RAIL[1])
-    d.stub(diode, load_bar, load.metal[1])
-    d.box("Metal1", load.gates[-1], load_bar - 0.15, diode + 0.13, load_bar + 0.15)
-    for x in (diode, mirror):
-        d.via("Via1", x, MIRROR_TRACK)
-    hline(d, "Metal2", diode, mirror, MIRROR_TRACK)
-
-    # vss rail under the sinks, out to both vss columns
-    tap_strip(d, -SETTLE_WELL[0] + 0.3, CANCEL_RAIL[0], SETTLE_WELL[0] - 0.3, CANCEL_RAIL[1], ptap=True)
-    d.box("Metal1", -VSS_X - 0.18, CANCEL_RAIL[0], VSS_X + 0.18, CANCEL_RAIL[1])
-    for x in (-VSS_X, VSS_X):
-        stack(d, x, sum(CANCEL_RAIL) / 2)
-
-    # matched sinks, gates along x on vss at both ends, sources down, drains up
-    turned = Turned(d)
-    for x0 in SINK_X0S.values():
-        sink = Mos(turned, SINK_Y, x0, SINK_WIDTH, SINK_LENGTH, 1, False, +1)
-        source_y, drain_y = sink.strips
-        top = SINK_Y + 0.34 + SINK_LENGTH
-        d.box("GatPoly", x0 - 0.58, SINK_Y + 0.34, x0 + SINK_WIDTH + 0.58, top)
-        for x in (x0 - 0.43, x0 + SINK_WIDTH + 0.43):
-            low, high = d.contacts(x, SINK_Y + 0.34, top)
-            d.box("Metal1", x - 0.15, CANCEL_RAIL[0], x + 0.15, high)
-        for step in range(6):
-            d.via("Via1", x0 + 0.5 + 3.0 * step, source_y)
-
-    # cs, one Metal2 strip over the three sources
-    left, right = min(SINK_X0S.values()), max(SINK_X0S.values()) + SINK_WIDTH
-    hline(d, "Metal2", left + 0.2, right - 0.2, source_y)
-    d.via("Via1", cs, MIRROR_TRACK)
-    vline(d, "Metal2", cs, MIRROR_TRACK, source_y)
-    load_y = sum(load.metal) / 2
-    d.via("Via1", output, load_y)
-    vline(d, "Metal2", output, load_y, source_y)
-
-    # rg: reference drain, sensing gate, gate replica
-    end_via(d, SENSE_X, drain_y)
-    stack(d, SENSE_X, drain_y)
-    vline(d, "Metal3", SENSE_X, pad_y, drain_y)
-    d.stub(RG_STUB_X, drain_y - 0.13, gate_y + 0.15)
-
-    # vcm down to the amplifier, clear of rg
-    vline(d, "Metal3", REFERENCE_X, pad_y, VCM_JOG)
-    hline(d, "Metal3", REFERENCE_X, VCM_DROP_X, VCM_JOG)
-    vline(d, "Metal3", VCM_DROP_X, VCM_JOG, VCM_TRACK)
-    d.via("Via2", VCM_DROP_X, VCM_TRACK)
-
-    draw_compensation(d, source_y, drain_y)
-    return drain_y
-
-
-def draw_compensation(d, source_y, drain_y):
-    """MIM from rg (top plate) to cs (Metal5 plate), over the reference sink."""
-    cap = Mim(d, COMPENSATE_X, SINK_Y + (SINK_LENGTH + 0.68) / 2, COMPENSATE_SIDE)
-
-    # plate out to a stack on the cs strip, clear of the MIM
-    d.box("Metal5", CS_PLATE_X - 0.25, cap.bottom - MIM_PLATE, cap.left - MIM_PLATE, source_y + 0.5)
-    d.via("Via2", CS_PLATE_X, source_y)
-    upper_stack(d, CS_PLATE_X, source_y)
-
-    # top plate over to an island on the reference drain
-    stack(d, RG_ISLAND_X, drain_y)
-    upper_stack(d, RG_ISLAND_X, drain_y)
-    d.square("Metal5", RG_ISLAND_X, drain_y, 0.62)
-    d.square("TopVia1", RG_ISLAND_X, drain_y, TOP_VIA)
-    reach = TOP_VIA / 2 + 0.42
-    d.box("TopMetal1", RG_ISLAND_X - reach, cap.y - reach, cap.x + reach, drain_y + reach)
-
-
-def draw_loop(side, input_name, drain_y):
+def draw_loop(side, input_name):
     """One pseudo-resistor with its gate loop and settle switches, right of the axis."""
     # reference diode, in its own well at level
-    ref = Mos(side, LEVEL_X0, LOOP_Y, 4.5, 0.5, 6, True, +1)
-    side.box("NWell", ref.left - 0.31, LOOP_WELL_BOTTOM, ref.right + 0.31, LOOP_WELL_TOP)
-    ref_bar = ref.gate_bar()
+    side.box("NWell", LEVEL_X0 - 0.31, LOOP_WELL_BOTTOM, LEVEL_X0 + 2.37, 26.1)
+    ref = Mos(side, LEVEL_X0, LOOP_Y, 5.5, 0.5, 2, True, +1)
+    ref.gate_bar()
     tap_strip(side, ref.left, LOOP_TAP[0], ref.right, LOOP_TAP[1], ptap=False)
-    for index, strip in enumerate(ref.strips):
-        if index % 2 == 0:
-            side.stub(strip, LOOP_TAP[1], ref.metal[1])
-        else:
-            side.stub(strip, ref.metal[0], ref_bar)
-    gate = ref.strips[1]
-    side.stub(gate, ref_bar, GATE_TRACK + 0.15)
+    level, gate, level_too = ref.strips
+    side.stub(level, LOOP_TAP[1], ref.metal[1])
+    side.stub(level_too, LOOP_TAP[1], ref.metal[1])
+    side.stub(gate, ref.metal[0], GATE_TRACK + 0.15)
     side.via("Via1", gate, GATE_TRACK)
 
     # drop and follower, in the well at follow, gates below
-    drop = Mos(side, DROP_X0, FOLLOW_Y, 4.5, 0.5, 6, True, -1, own_implant=False)
+    side.box("NWell", DROP_X0 - 0.31, LOOP_WELL_BOTTOM, FOLLOW_X0 + 1.49, 26.1)
+    drop = Mos(side, DROP_X0, FOLLOW_Y, 5.5, 0.5, 2, True, -1, own_implant=False)
     drop_bar = drop.gate_bar()
     follow = Mos(side, FOLLOW_X0, FOLLOW_Y, 1.0, 0.5, 1, True, -1, own_implant=False)
     follow.gate_bar()
-    side.box("NWell", DROP_X0 - 0.31, LOOP_WELL_BOTTOM, follow.right + 0.31, LOOP_WELL_TOP)
     side.box("pSD", drop.left - 0.18, drop.low - 0.3, follow.right + 0.18, drop.high + 0.3)
     tap_strip(side, DROP_X0, FOLLOW_TAP[0], follow.right, FOLLOW_TAP[1], ptap=False)
-    for index, strip in enumerate(drop.strips):
-        if index % 2 == 0:
-            side.stub(strip, drop.metal[0], FOLLOW_TAP[0])
-        else:
-            side.stub(strip, drop_bar + 0.15, drop.metal[1])
+    outer, middle, outer_too = drop.strips
+    side.stub(outer, drop.metal[0], FOLLOW_TAP[0])
+    side.stub(outer_too, drop.metal[0], FOLLOW_TAP[0])
+    side.stub(middle, drop_bar + 0.15, drop.metal[1])
     source, drain = follow.strips
     side.stub(source, follow.metal[0], FOLLOW_TAP[0])
-    follow_y = sum(follow.metal) / 2
-    stack(side, drain, follow_y)
-    vline(side, "Metal3", drain, follow_y, SINK_ROWS * SINK_PITCH + 0.2)
+    drain_y = sum(follow.metal) / 2
+    stack(side, drain, drain_y)
+    vline(side, "Metal3", drain, drain_y, SINK_ROWS * SINK_PITCH + 0.2)
     stack(side, drain, SINK_ROWS * SINK_PITCH + 0.2)   # down to the top sink row's tap
     draw_cap(side, drop_bar, drain)
 
@@ -411,7 +238,7 @@ def draw_loop(side, input_name, drain_y):
     hline(side, "Metal3", FOLLOW_TAP_X, FOLLOW_RISER_X, FOLLOW_TRACK)
 
     # back-to-back pair, in the well at middle
-    side.box("NWell", PAIR_X0 - 0.31, LOOP_WELL_BOTTOM, PAIR_X0 + 2.37, PAIR_WELL_TOP)
+    side.box("NWell", PAIR_X0 - 0.31, LOOP_WELL_BOTTOM, PAIR_X0 + 2.37, 21.6)
     pair = Mos(side, PAIR_X0, LOOP_Y, 1.0, 0.5, 2, True, +1)
     pair_bar = pair.gate_bar()
     tap_strip(side, pair.left, LOOP_TAP[0], pair.right, LOOP_TAP[1], ptap=False)
@@ -430,20 +257,8 @@ def draw_loop(side, input_name, drain_y):
     vline(side, "Metal2", vcm, INPUT_TRACK, VCM_TRACK)
     side.via("Via1", node, INPUT_TRACK)
 
-    # the middle node's own settle switch, beyond the pair's tap
-    switch = Mos(side, SETTLE_M_X0, LOOP_Y + 0.5, 0.5, 0.13, 1, False, +1)
-    drain, source = switch.strips
-    side.box("Metal1", pair.right - 0.1, LOOP_TAP[0], drain + 0.13, LOOP_TAP[1])
-    side.stub(drain, LOOP_TAP[0], switch.metal[1])
-    pad = switch.gate_pad(drain)
-    side.stub(source, switch.metal[0], VCM_TRACK + 0.15)
-    side.via("Via1", source, VCM_TRACK)
-    stack(side, drain, pad)
-    vline(side, "Metal3", drain, pad, track("settle"))
-    side.via("Via2", drain, track("settle"))
-
     # settle switches at the outer end, the PMOS in an arm of the source row's well
-    side.box("NWell", SETTLE_WELL[0], SOURCE_WELL[1] - 0.1, SETTLE_WELL[1], SETTLE_WELL[2])
+    side.box("NWell", SETTLE_WELL[0], SOURCE_WELL[1] - 0.1, SETTLE_WELL[1], 21.4)
     switches = []
     for x0, pmos in ((SETTLE_P_X0, True), (SETTLE_N_X0, False)):
         switch = Mos(side, x0, LOOP_Y, 1.0, 0.13, 1, pmos, +1)
@@ -457,11 +272,7 @@ def draw_loop(side, input_name, drain_y):
         vline(side, "Metal3", drain, pad, track(name))
         side.via("Via2", drain, track(name))
         switches.append(drain)
-
-    # input from the side's cancelling sink to the pin
-    end_via(side, INPUT_RISER_X, drain_y)
-    vline(side, "Metal2", INPUT_RISER_X, drain_y, INPUT_TRACK)
-    hline(side, "Metal2", INPUT_RISER_X, EDGE, INPUT_TRACK)
+    hline(side, "Metal2", node, EDGE, INPUT_TRACK)
     side.pin("Metal2", input_name, EDGE - 0.6, INPUT_TRACK - 0.15, EDGE, INPUT_TRACK + 0.15)
     hline(side, "Metal2", 0.0, SETTLE_N_X0 + 0.62, VCM_TRACK)
     return switches
@@ -485,14 +296,15 @@ def draw_cap(side, middle_y, vss_x):
 
 
 def draw_centre(d):
-    """Gate replica, replica diode and copy in the well at source, cascode in the well at copy."""
-    d.box("NWell", GATE_REPLICA_X0 - 0.31, LOOP_WELL_BOTTOM, COPY_X0 + 0.88 + 0.31, CENTRE_WELL_TOP)
+    """Replica diode and copy in the well at source, cascode in the well at copy."""
+    d.box("NWell", REPLICA_X0 - 0.31, LOOP_WELL_BOTTOM, COPY_X0 + 0.88 + 0.31, 25.6)
     replica = Mos(d, REPLICA_X0, LOOP_Y, 5.0, 0.2, 2, True, +1, own_implant=False)
     bar = replica.gate_bar()
     copy = Mos(d, COPY_X0, LOOP_Y, 1.0, 0.2, 1, True, +1, own_implant=False)
     riser_x = copy.gates[0] + 0.1
     copy_bar = copy.gate_pad(riser_x)
-    tap_strip(d, REPLICA_X0 + 0.1, LOOP_TAP[0], copy.right, LOOP_TAP[1], ptap=False)
+    d.box("pSD", replica.left - 0.18, replica.low - 0.3, copy.right + 0.18, replica.high + 0.3)
+    tap_strip(d, REPLICA_X0, LOOP_TAP[0], copy.right, LOOP_TAP[1], ptap=False)
     source, vcm, source_too = replica.strips
     d.stub(source, LOOP_TAP[1], replica.metal[1])
     d.stub(source_too, LOOP_TAP[1], replica.metal[1])
@@ -503,19 +315,7 @@ def draw_centre(d):
     d.via("Via1", copy_drain, INPUT_TRACK)
     d.stub(riser_x, copy_bar, bar + 0.15)
 
-    # gate replica, its gate bar below towards the reference sink
-    gate = Mos(d, GATE_REPLICA_X0, LOOP_Y, 5.0, 0.2, 5, True, -1, own_implant=False)
-    d.box("pSD", gate.left - 0.18, replica.low - 0.3, copy.right + 0.18, replica.high + 0.3)
-    gate_y = gate_row(d, gate, gate.gates[0], gate.gates[-2] + gate.l)
-    tap_strip(d, gate.left, CENTRE_TAP[0], REPLICA_X0, CENTRE_TAP[1], ptap=False)
-    for strip in gate.strips[:-1]:
-        d.stub(strip, gate.metal[0], CENTRE_TAP[0])
-    tap_y = sum(CENTRE_TAP) / 2
-    d.via("Via1", gate.left + 0.4, tap_y)
-    hline(d, "Metal2", gate.left + 0.4, SOURCE_NET_X, tap_y)
-    d.via("Via2", SOURCE_NET_X, tap_y)
-
-    d.box("NWell", CASCODE_X0 - 0.31, LOOP_WELL_BOTTOM, CASCODE_X0 + 1.77, CENTRE_WELL_TOP - 1.0)
+    d.box("NWell", CASCODE_X0 - 0.31, LOOP_WELL_BOTTOM, CASCODE_X0 + 1.77, 24.6)
     cascode = Mos(d, CASCODE_X0, LOOP_Y, 4.0, 0.2, 2, True, +1)
     cascode_bar = cascode.gate_bar()
     tap_strip(d, cascode.left, LOOP_TAP[0], cascode.right, LOOP_TAP[1], ptap=False)
@@ -524,25 +324,12 @@ def draw_centre(d):
     d.stub(copy_too, LOOP_TAP[1], cascode.metal[1])
     d.via("Via1", copy_net, INPUT_TRACK)
     hline(d, "Metal2", copy_drain, copy_net, INPUT_TRACK)
-    stack(d, nbias, INPUT_TRACK)
+    d.via("Via1", nbias, INPUT_TRACK)
 
     # every gate at vcm joins the replica's bar
     d.stub(nbias, cascode_bar, bar + 0.15)
     d.box("Metal1", vcm - 0.13, bar - 0.15, nbias + 0.13, bar + 0.15)
-    return nbias, gate_y
-
-
-def gate_row(d, device, left, right):
-    """Poly bar joining every finger of a device, with contacts between left and right only."""
-    near = device.edge + 0.25 * device.face
-    bar = (near, near + 0.36 * device.face)
-    centre = (bar[0] + bar[1]) / 2
-    for gate in device.gates:
-        d.box("GatPoly", gate, device.far, gate + device.l, bar[1])
-    d.box("GatPoly", device.gates[0], bar[0], device.gates[-1] + device.l, bar[1])
-    low, high = d.contact_row(centre, left, right)
-    d.box("Metal1", low, centre - 0.15, high, centre + 0.15)
-    return centre
+    return nbias
 
 
 def track(name):
@@ -646,13 +433,12 @@ def draw_logic(d, firsts):
 def draw(name="bias"):
     d = Drawing(name)
     bars = draw_sink(d)
-    pbias_y = draw_sources(d)
-    nbias, gate_y = draw_centre(d)
-    drain_y = draw_cancel(d, pbias_y, gate_y)
-    settle_p, settle_n = draw_loop(d, "inn", drain_y)
-    draw_loop(Mirror(d), "inp", drain_y)
-    stack(d, nbias, bars[-1])
-    vline(d, "Metal3", nbias, bars[-1], INPUT_TRACK)
+    draw_sources(d)
+    settle_p, settle_n = draw_loop(d, "inn")
+    draw_loop(Mirror(d), "inp")
+    nbias = draw_centre(d)
+    vline(d, "Metal2", nbias, bars[-1], INPUT_TRACK)
+    d.via("Via1", nbias, bars[-1])
 
     firsts, source_y = draw_ladder(d)
     ends = draw_logic(d, firsts)

@@ -8,7 +8,6 @@ PHASE_MODULUS = STEPS * COUNTER_MODULUS
 COUNT_MAX = 511
 WORD_MAX = 511
 TEST_PERIODS = 16
-SETTLE_PERIODS = 32768  # clk periods from the words' start to the settle release
 DATA_BITS = 13
 
 
@@ -245,8 +244,6 @@ class Quantizer:
 
     def reset(self):
         self.enable_shift = [0, 0, 0]
-        self.warm_up = 1
-        self.settle_count = 0
         self.settle = 1
         self.test_shift = [0, 0]
         self.select_shift = [0, 0]
@@ -306,21 +303,14 @@ class Quantizer:
             self.slot = (self.slot + 1) % TEST_PERIODS
 
         # PIPELINE
-        self.live = [int(not self.warm_up), self.live[0]]
+        self.live = [int(not self.settle), self.live[0]]
         for ring in ("p", "n"):
             self.previous[ring] = ring_now[ring][0]
             self.sync[ring] = self.capture[ring]
             self.capture[ring] = capture(phases[ring])
 
         # CONTROL
-        enabled = self.enable_shift[1] and self.enable_shift[2]
-        settle_done = self.settle_count == SETTLE_PERIODS - 1
-        self.settle = int(not (enabled and settle_done))
-        if self.warm_up:
-            self.settle_count = 0
-        elif not settle_done:
-            self.settle_count += 1
-        self.warm_up = int(not enabled)
+        self.settle = int(not (self.enable_shift[1] and self.enable_shift[2]))
         self.enable_shift = [int(pins.en), self.enable_shift[0], self.enable_shift[1]]
         self.test_last, self.select_last = self.test_shift[1], self.select_shift[1]
         self.test_shift = [int(pins.test_mode), self.test_shift[0]]

@@ -15,8 +15,6 @@ module quantizer (
 );
 
   localparam int TEST_PERIODS = 16;
-  localparam int SETTLE_PERIODS = 32768;  // 10.9 ms at 3 MHz
-  localparam int SETTLE_BITS = $clog2(SETTLE_PERIODS);
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -29,31 +27,17 @@ module quantizer (
   assign reset_n = reset_sync[1];
 
   // ENABLE AND SETTLE
-  // Two stages synchronise en and two more let vcm settle, so warm_up falls on the fourth clk
-  // edge after en rises and the words are good from there on. settle falls 32768 edges later,
-  // on the 32772nd edge after en rises, so the inputs stay at vcm while the bias's gate-current
-  // cancellation settles. Both rise again on the third edge after en falls.
-  logic [2:0]             enable_shift;
-  logic                   enabled;
-  logic                   warm_up;
-  logic [SETTLE_BITS-1:0] settle_count;
-  logic                   settle_done;
-
-  assign enabled     = enable_shift[1] && enable_shift[2];
-  assign settle_done = settle_count == SETTLE_BITS'(SETTLE_PERIODS - 1);
+  // Two stages synchronise en and two more let vcm settle, so settle falls on the fourth clk
+  // edge after en rises. It rises again on the third edge after en falls.
+  logic [2:0] enable_shift;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       enable_shift <= '0;
-      warm_up      <= 1'b1;
-      settle_count <= '0;
       settle       <= 1'b1;
     end else begin
       enable_shift <= {enable_shift[1:0], en};
-      warm_up      <= !enabled;
-      settle       <= !(enabled && settle_done);
-      if (warm_up)           settle_count <= '0;
-      else if (!settle_done) settle_count <= settle_count + 1'b1;
+      settle       <= !(enable_shift[1] && enable_shift[2]);
     end
 
   // MODE SYNCHRONISER
@@ -94,13 +78,13 @@ module quantizer (
   );
 
   // WORD VALIDITY
-  // A count spans the capture interval two edges back, so it is good only once warm_up has
-  // been low over that whole interval. Words while settle is high carry the rest offset alone.
+  // A count spans the capture interval two edges back, so it is good only once settle has
+  // been low over that whole interval.
   logic [1:0] live;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) live <= '0;
-    else          live <= {live[0], !warm_up};
+    else          live <= {live[0], !settle};
 
   // OUTPUT WORD AND TEST SUM
   // A change of test_mode or ring_select restarts the 16-period sum and drops one word.

@@ -104,37 +104,19 @@ xsource_n follow_n pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p
 xouter_p vcm gate_p middle_p middle_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ back-to-back pair, vcm side
 xinner_p inp gate_p middle_p middle_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ back-to-back pair, input side
 xfollow_p vss middle_p follow_p follow_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, sets the current ratio
-xdrop_p level_p level_p follow_p follow_p sg13_lv_pmos w=27u l=0.5u ng=6 as=9.18p ad=9.18p ps=57.48u pd=57.48u $ wide, sets the pair six times under its first design
-xref_p gate_p gate_p level_p level_p sg13_lv_pmos w=27u l=0.5u ng=6 as=9.18p ad=9.18p ps=57.48u pd=57.48u $ reference diode of the pair
+xdrop_p level_p level_p follow_p follow_p sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ wide, sets the current ratio
+xref_p gate_p gate_p level_p level_p sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ reference diode of the pair
 xcap_p middle_p vss cap_cmim w=1.25u l=1.25u $ 2.5 fF holds the gate loop 8 dB under unity and its start-up under 20 us at slow, a MIM because a MOS gate would leak into the input
 xsettle_np inp settle vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on at slow with vcm mid-rail
 xsettle_pp inp settle_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vdd while disabled
-xsettle_mp middle_p settle vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the pair's middle node starts at vcm too
 
 * N PSEUDO-RESISTOR
 xouter_n vcm gate_n middle_n middle_n sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ back-to-back pair, vcm side
 xinner_n inn gate_n middle_n middle_n sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ back-to-back pair, input side
 xfollow_n vss middle_n follow_n follow_n sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, sets the current ratio
-xdrop_n level_n level_n follow_n follow_n sg13_lv_pmos w=27u l=0.5u ng=6 as=9.18p ad=9.18p ps=57.48u pd=57.48u $ wide, sets the pair six times under its first design
-xref_n gate_n gate_n level_n level_n sg13_lv_pmos w=27u l=0.5u ng=6 as=9.18p ad=9.18p ps=57.48u pd=57.48u $ reference diode of the pair
+xdrop_n level_n level_n follow_n follow_n sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ wide, sets the current ratio
+xref_n gate_n gate_n level_n level_n sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u $ reference diode of the pair
 xcap_n middle_n vss cap_cmim w=1.25u l=1.25u $ 2.5 fF holds the gate loop 8 dB under unity and its start-up under 20 us at slow, a MIM because a MOS gate would leak into the input
 xsettle_nn inn settle vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on at slow with vcm mid-rail
 xsettle_pn inn settle_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vdd while disabled
-xsettle_mn middle_n settle vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the pair's middle node starts at vcm too
-* GATE-CURRENT CANCELLATION
-* A MOS capacitor on the replica's source, its gate held at vcm by the amplifier,
-* tunnels as the input gate does. The reference sink takes that current, and each
-* input's sink copies it. All three sinks have their gate on vss and share their
-* source, because a lv NMOS leaks far more than 70 pA at 85 C with Vgs = 0. The
-* shared source then carries the loop's noise to both inputs alike.
-xgate_replica source rg source source sg13_lv_pmos w=25u l=0.2u ng=5 as=8.5p ad=8.5p ps=53.4u pd=53.4u $ five of the pair's fingers, because Vds = 0 doubles the current density
-xcancel_ref rg vss cs vss sg13_lv_nmos w=16u l=3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 48 um2 for 1.6 % matching in weak inversion
-xcancel_p inp vss cs vss sg13_lv_nmos w=16u l=3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ same as the reference
-xcancel_n inn vss cs vss sg13_lv_nmos w=16u l=3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ same as the reference
-xamp_tail tail pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ four units' current, a quarter of their gate on pbias
-xamp_sense cs rg tail tail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low Vsg, its gate leaks under 3 % of the replica
-xamp_vcm mirror vcm tail tail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pair
-xamp_mirror mirror mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
-xamp_load cs mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
-xcompensate rg cs cap_cmim w=3.5u l=3.5u $ 20 fF, splits the poles of rg and cs
 .ends bias

@@ -75,36 +75,6 @@ def test_rtl_nearest_state_matches_the_model_for_every_pattern(compiled):
     assert wrong == []
 
 
-# SETTLE RELEASE
-# Edge i + 1 is the first that samples en high when the schedule raises en between edges
-# i and i + 1.
-
-def releases(expected):
-    return [index for index, ((now, _), (before, _)) in enumerate(zip(expected[1:], expected), 2)
-            if before.settle and not now.settle]
-
-
-def test_plan_releases_settle_32768_edges_after_the_words_start(stimulus):
-    _, expected = stimulus
-    _, schedule, _ = logic_bench.build_events(logic_bench.build_plan())
-    enables = [index for index in range(1, len(schedule))
-               if schedule[index]["en"] and not schedule[index - 1]["en"]]
-    found = releases(expected)
-    assert found == [edge + 1 + 32768 + 3 for edge in enables[-2:]]
-    for edge in found:
-        words = [q.to_signed(o.data) for o, _ in expected[edge - 11:edge + 10]]
-        assert all(o.valid for o, _ in expected[edge - 11:edge + 10])
-        assert all(word != 0 for word in words)
-
-
-def test_release_one_edge_late_is_caught(stimulus):
-    _, expected = stimulus
-    observed = logged(expected)
-    for edge in releases(expected):
-        observed[edge - 1][0] = "1"
-    assert logic_bench.compare(observed, expected) == 2
-
-
 # COMPARISON
 
 def test_model_outputs_compare_clean(stimulus):

@@ -187,10 +187,10 @@ def run_cycles(edges, en=1, test_mode=0, ring_select=0, frequency_p=30e6, freque
     return outputs
 
 
-def test_words_start_on_the_fourth_edge_after_reset_release():
+def test_settle_falls_on_the_fourth_edge_after_reset_release():
     outputs = run_cycles(12)
     # Edge 0 holds reset, edges 1 and 2 release it, edges 3 to 6 run with en high.
-    assert all(o.settle == 1 for o in outputs)
+    assert [o.settle for o in outputs] == [1] * 6 + [0] * 6
     assert [o.valid for o in outputs] == [0] * 9 + [1] * 3
     assert q.to_signed(outputs[9].data) == 22
 
@@ -207,73 +207,6 @@ def test_test_mode_sums_16_periods_of_the_selected_ring():
 def test_settle_stays_high_with_en_low():
     outputs = run_cycles(20, en=0)
     assert all(o.settle == 1 and o.valid == 0 for o in outputs)
-
-
-# SETTLE RELEASE
-# Edge k samples en(k). settle falls on the 32772nd edge after en rises, 32768 edges after
-# the words start, and rises on the third edge after en falls.
-
-RELEASE = 32768 + 3  # edges from the first one that samples en high
-
-
-def settle_levels(edges, en, rst_n=lambda k: int(k >= 1)):
-    model = q.Quantizer()
-    levels, valid = [], []
-    for k in range(edges):
-        out = model.step(q.Inputs(rst_n(k), en(k), 0, 0, 10.1 * k, 11.2 * k))
-        levels.append(out.settle)
-        valid.append(out.valid)
-    return levels, valid
-
-
-def falls(levels):
-    return [k for k in range(1, len(levels)) if levels[k - 1] and not levels[k]]
-
-
-def rises(levels):
-    return [k for k in range(1, len(levels)) if levels[k] and not levels[k - 1]]
-
-
-def test_settle_falls_32768_edges_after_the_words_start():
-    enable = 10
-    levels, valid = settle_levels(enable + RELEASE + 20, lambda k: int(k >= enable))
-    assert falls(levels) == [enable + RELEASE]
-    assert rises(levels) == []
-    assert valid.index(1) == enable + 6
-    assert all(valid[enable + 6:])
-
-
-def test_settle_after_reset_release_with_en_high():
-    levels, _ = settle_levels(RELEASE + 20, lambda k: 1)
-    # Edges 1 and 2 release reset, so edge 3 is the first that samples en.
-    assert falls(levels) == [3 + RELEASE]
-
-
-@pytest.mark.parametrize("low_edges", [1, 5])
-def test_en_falling_mid_count_restarts_the_count(low_edges):
-    disable = 20000
-    enable = disable + low_edges
-    levels, valid = settle_levels(enable + RELEASE + 20,
-                                  lambda k: int(k >= 10 and not disable <= k < enable))
-    assert falls(levels) == [enable + RELEASE]
-    assert valid[enable + 6] == 1
-
-
-def test_en_falling_after_the_release_restarts_the_count():
-    disable = RELEASE + 100
-    enable = disable + 10
-    levels, _ = settle_levels(enable + RELEASE + 20,
-                              lambda k: int(not disable <= k < enable))
-    assert falls(levels) == [3 + RELEASE, enable + RELEASE]
-    assert rises(levels) == [disable + 2]
-
-
-def test_reset_during_the_count_restarts_it():
-    pulse = 20000
-    levels, _ = settle_levels(pulse + RELEASE + 20, lambda k: 1,
-                              rst_n=lambda k: int(k >= 1 and not pulse <= k < pulse + 3))
-    assert falls(levels) == [pulse + 5 + RELEASE]
-    assert all(levels[:pulse + 5 + RELEASE])
 
 
 # GARBLED INPUTS

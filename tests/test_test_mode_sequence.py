@@ -132,8 +132,7 @@ def test_test_mode_falling_returns_words_on_the_third_edge(change, old_sum_edges
 def test_words_and_sums_after_enable():
     enable = 10  # first edge that samples en high
     outputs = run(P_STEADY, N_STEADY, en=lambda k: int(k >= enable))
-    # settle stays high for 32768 edges after the words start
-    assert all(o.settle for o in outputs)
+    assert [o.settle for o in outputs[enable - 1:enable + 5]] == [1] * 4 + [0] * 2
     assert strobes(outputs, 0, enable + 7) == [enable + 6]
 
     outputs = run(P_STEADY, N_STEADY, en=lambda k: int(k >= enable), test_mode=lambda k: 1)
@@ -144,5 +143,5 @@ def test_words_and_sums_after_enable():
 def test_words_span_the_stop_after_enable_falls():
     disable = 50  # first edge that samples en low
     outputs = run(P_STEADY, N_STEADY, en=lambda k: int(k < disable))
-    assert all(o.settle for o in outputs)
+    assert [o.settle for o in outputs[disable:disable + 4]] == [0, 0, 1, 1]
     assert strobes(outputs, 20, EDGES) == list(range(20, disable + 5))
