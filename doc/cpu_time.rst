@@ -126,5 +126,17 @@ from 1.74 to 0.4 us, ``power`` from 1.5 to 0.5 us, ``linearity`` from 3.28 to
 doubled the CPU time of every front-end transient with ngspice's default
 solver, and KLU halves it again (``doc/layout.rst``).
 
+The supply-rejection bench and the input-node bench came later, each a
+few seconds a run (an operating point with .ac runs), and the model bench's
+own supply runs (five mismatch seeds at each corner and temperature) about
+6 CPU-minutes in all. The CI run of commit b07ede9 took 49.7 minutes of wall
+time and 293.3 CPU-minutes: 270.9 for ``signoff/osscar.toml``, 17.0 for
+``signoff/ring.toml``, and 1.0, 0.9 and 0.8 for the bias, mirror and
+transconductor. The CI run of commit ead007f, with the second input-node
+design, took 52.3 minutes (272.4 CPU-minutes for ``signoff/osscar.toml``).
+An earlier run of commit bed5d46, without the two new benches, took 316.9
+CPU-minutes for ``signoff/osscar.toml``, over its 300 budget, so the same
+benches spread by about 15 % between runs on this machine.
+
 The times in the tables above this section were taken before the
 transconductor, mirror and bias were drawn.

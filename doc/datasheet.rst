@@ -153,6 +153,52 @@ frequency, so the decoupling also sets how strongly they can pull each
 other. The linearity staircase, which includes 0 and +-10 mV, runs through
 this network.
 
+Supply ripple
+~~~~~~~~~~~~~
+
+Above the input corner each input gate is held by its 2 pF source, while the
+degenerated source of the input PMOS follows ``vdd``. Ripple on ``vdd``
+therefore reaches each half as a full-size input, and each ring current moves
+by about as much per volt of ``vdd`` as per volt of differential signal
+(244 to 428 uA/V at 217 Hz, against 252 to 400 uA/V of differential signal). Both halves see the same ripple, so the output
+word rejects it only as far as the two halves match. They differ mostly
+through their input corners, which the pseudo-resistors' conductance sets
+against the 2 pF sources and which lie near the ripple (87 to 258 Hz). The
+rejection is 14.6 to 46.1 dB at 217 Hz and 23.4 to 54.8 dB at 1 kHz over
+five mismatch samples at each corner (``supply_rejection``, CI run below).
+
+The chip must keep the ripple on the board supply under 1.5 mVpp for a sine
+anywhere from 20 Hz to 20 kHz. The A-weighted level of such a ripple,
+referred to the microphone source, then stays under the front end's own
+noise at every corner. The model bench finds the largest such ripple from
+its own .ac runs of the front end with the five mismatch seeds, taking the
+worst sample. The figures assume the supply network above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest sine ripple under the noise
+     - At
+     - 100 mVpp square at 217 Hz, at the source
+   * - typical, -20 / 27 / 85 C
+     - 1.59 / 2.04 / 2.65 mVpp
+     - 423 to 433 Hz
+     - 3.35 / 2.90 / 2.50 mVrms
+   * - slow, -20 / 85 C
+     - 1.80 / 2.80 mVpp
+     - 372 to 387 Hz
+     - 2.68 / 2.19 mVrms
+   * - fast, -20 / 85 C
+     - 1.52 / 2.63 mVpp
+     - 501 to 503 Hz
+     - 3.96 / 2.83 mVrms
+
+A GSM burst of 100 mVpp at 217 Hz, taken as a square wave, stands 32 to
+37 dB above the front-end noise at the source, so the chip's regulation must
+take it down by that much before it reaches ``vdd``. The second input-node
+design (Limits not met) raised the rejection at 217 Hz to 23.6 to 39.6 dB.
+
 Normal operation
 ----------------
 
@@ -342,7 +388,7 @@ same mode changes (0 failures in the CI run below).
 Electrical characteristics
 --------------------------
 
-Every figure in the table comes from the CI run of commit 9b1b585 (``.ci/run``
+Every figure in the table comes from the CI run of commit b07ede9 (``.ci/run``
 on a clean clone, whose ``make test`` runs ``signoff run`` on every
 configuration in ``signoff/``). The corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
@@ -387,15 +433,15 @@ The level column names what was simulated:
      - extracted
    * - Linearity deviation over +-340 mV
      - 0.25
-     - 0.26
-     - 0.33
+     - 0.27
+     - 0.35
      - % of span
      - ``linearity``, gain code 15, supply through the package
      - extracted
    * - Linearity deviation, 5 mismatch samples
      - 0.22
      -
-     - 0.31
+     - 0.30
      - % of span
      - ``linearity`` at typical, fixed seeds
      - extracted
@@ -504,6 +550,57 @@ The level column names what was simulated:
      - uVrms
      - ``front_end_noise``, an estimate from .noise, frequency code 8, gain
        code 7. Limit 5 uVrms, not met.
+     - extracted
+   * - Input DC error, -20/85 C
+     - 6.5
+     -
+     - 12.0
+     - mV
+     - ``input_node``, gain code 7, frequency code 8
+     - extracted
+   * - Input DC error, 5 mismatch samples
+     - 8.1
+     -
+     - 10.6
+     - mV
+     - ``input_node`` at typical, fixed seeds
+     - extracted
+   * - Input conductance at rest, -20/85 C
+     - 1.13
+     -
+     - 3.57
+     - nS
+     - ``input_node``, 1 mHz admittance of each input. Limit 0.39 nS, not met.
+     - extracted
+   * - Input high-pass corner, -20/85 C
+     - 87
+     -
+     - 258
+     - Hz
+     - ``input_node``, differential ring current against the source. Limit
+       30 Hz, not met.
+     - extracted
+   * - Current through the pseudo-resistor, -20/85 C
+     - 7.3
+     -
+     - 41.5
+     - pA
+     - ``input_node``. Limit 3.1 pA, not met.
+     - extracted
+   * - Supply rejection at 217 Hz, 5 mismatch samples a corner
+     - 14.6
+     -
+     - 46.1
+     - dB
+     - ``supply_rejection``, .ac from the board supply against the signal.
+       Limit 30 dB, not met.
+     - extracted
+   * - Supply rejection at 1 kHz, 5 mismatch samples a corner
+     - 23.4
+     -
+     - 54.8
+     - dB
+     - ``supply_rejection``. Stretch 30 dB, not met.
      - extracted
 
 The power at frequency code 15 divides over the blocks' own supply pins as
@@ -665,7 +762,8 @@ Limits not met
        recorded (design notes, Front-end noise). The lowest worst-corner
        figure among them is 75.0 uVrms (attempt 3, schematic), which was
        dropped because it left about 1 mV of the DC error budget at fast and
-       85 C.
+       85 C. A fourth, the second input-node design, gave 25.3 to 53.0 uVrms
+       (33.5 at typical and 27 C) and is not landed (above).
    * - ``total_noise``
      - at most 7 uVrms, model
      - 39.4 uVrms (slow, -20 C); 72.9 uVrms at fast and 85 C
@@ -686,6 +784,27 @@ Limits not met
      - 2.53 uVrms (slow); 3.53 at typical and 85 C, 3.77 at fast and 85 C
      - The architecture's share for the rings. The flicker part is 1.4 to
        2.5 uVrms of it.
+   * - ``input_conductance``, ``input_corner``, ``input_residual``
+       (project rows)
+     - at most 0.39 nS, 30 Hz and 3.1 pA
+     - 1.13 to 3.57 nS, 87 to 258 Hz, 7.3 to 41.5 pA
+     - The landed pseudo-resistor carries the whole gate current. The
+       second input-node design, which cancels the gate current with a
+       replica MOS capacitor and matched sinks, reached 0.22 to 0.95 nS,
+       17 to 73 Hz and 0.5 to 7.3 pA with the DC error within 17.8 mV, and
+       33.5 uVrms of front-end noise at typical and 27 C. It is not landed:
+       without the gate current's lift at fast, the fast corner's rings run
+       7.8 % faster and the frequency trim needs code -0.1. Three attempts
+       are recorded (``doc/attempts``).
+   * - ``supply_rejection`` (project row)
+     - at least 30 dB at 217 Hz, 5 samples a corner
+     - 14.6 dB (typical); 23.6 dB in the second input-node design
+     - The halves' input corners lie near the ripple. Four attempts are
+       recorded (``doc/attempts``).
+   * - ``supply_rejection_1khz`` (stretch, project row)
+     - at least 30 dB at 1 kHz
+     - 23.4 dB (fast); 36.5 dB in the second input-node design
+     - As at 217 Hz.
    * - Frequency trim step (design budget)
      - at most 3%
      - 3.04 and 3.08 % from code 0 to 2 at typical, at most 2.82 % above

@@ -521,3 +521,69 @@ Benches
   synchroniser had let go, so ``settle`` fell 1.8 us after ``en``. The benches
   now release reset first and raise ``en`` at 0.35 us, which is what a host
   does, and ``settle`` falls 1.33 us after ``en``.
+
+Second input-node design (not landed)
+-------------------------------------
+
+The second input-node design cancels the input gate's tunnelling current
+instead of conducting it (design review M9). It was built, drawn and run in
+CI at commit ead007f, and is not in the landed tree (design review N5). The
+figures come from ``input_node``, its own ``input_release``, ``loop_gain``,
+``bias_startup`` and ``front_end_noise`` with ``signoff sim``, every block
+from its layout unless a note says schematic.
+
+- The plan precharged the cancelling source's filter in the 1.33 us for
+  which ``settle`` was high. About 22 pA over 1.33 us is about 180
+  electrons, so its shot noise alone is 7 %, and the replica's node slews by
+  a few mV a microsecond. The design's quantizer held ``settle`` high for
+  32768 clk periods after its words start (10.92 ms), with a 15-bit counter
+  that stopped at its end, and the cancelling current came within 0.6 to
+  2.2 % of its final value by the release. The routed logic's power moved
+  from 195.5 to 197.5 uW. Icarus decodes each new captured phase pattern in
+  about 4 ms of CPU, so that ``logic_bench`` stopped both rings during its
+  two waits of about 32700 clk periods.
+- A sink of a few pA cannot have its gate above its source. A 2/8 um lv NMOS
+  at Vgs = 0 carries 0.32 nA at typical and 27 C and 7.3 nA at fast and
+  85 C. The three sinks had their gates on vss and shared one source node,
+  which the loop held 0.08 to 0.27 V above vss. The sinks copied the
+  reference because their drains sat at vcm like the reference's.
+- The first amplifier took its tail from four pbias units and its load from
+  two nbias units. Their currents differ by about a third, so the replica's
+  gate sat 15 to 20 mV above vcm and its current was 18 % low (schematic).
+  An NMOS mirror load held the gate within 5 mV of vcm.
+- With the pseudo-resistor's reference diodes widened, its gates did not
+  settle within the 25 us of ``bias_startup`` at typical and slow
+  (schematic), because each middle node recovered from the tracker's kick
+  through six times the resistance. A switch tied each middle node to vcm
+  while ``settle`` was high, and the gates settled in 0.8 to 1.8 us.
+- Drawn with four 0.5/4 um units on ``pbias``, the amplifier's tail slowed
+  ``pbias`` to 1.031 us at slow against the 1.0 us of ``bias_startup``. Two
+  0.5/2 um fingers with the same current and a quarter of the gate brought it
+  to 0.95 us.
+- The replica's 25 um in six fingers is off the kit's 5 nm grid, so it was
+  drawn and simulated as five of the input pair's 5 um fingers.
+- The replica is a MOS capacitor at zero drain voltage, so it sees the input
+  PMOS's gate-to-source voltage but not its gate-to-drain voltage, which
+  moves with vcm from about -0.13 V at slow to +0.29 V at fast. Its current
+  was 0.82 to 0.93 of the gate current at slow and 1.17 to 1.41 at fast
+  (schematic). The pseudo-resistor's conductance was held at 0.22 to
+  0.95 nS to keep the DC error within 20 mV, against the architecture's
+  0.39 nS (``doc/attempts/input_conductance_*.rst``).
+- The sinks' shared source carried the loop's and the replica's noise to
+  both inputs alike, so it left the differential output, and each sink added
+  only its own shot noise (9.3 uV a side at typical and 27 C). The front end
+  came to 33.5 uV at typical and 27 C.
+- In CI the fast corner's trim took code 0, under the 2 to 13 of
+  ``freq_trim_range``, and ``rest_frequency_margin`` reached 34.36 MHz at
+  fast and 85 C. The first design's gate current lifts each input about
+  15 mV above vcm at fast, and the frequency trim's range was centred with
+  that lift. Over-cancelled, the fast corner's inputs sat 6 to 11 mV under
+  vcm, and its rings ran 7.8 % faster at the trim's probe codes. The slow
+  corner already takes code 13, so the range cannot be shifted. A partial
+  cancellation that keeps the lift at fast (a replica of 16 to 20 um) puts
+  the DC error past 20 mV at typical or at the crossed corners (schematic).
+  The design waits for a frequency trim with about three more codes of
+  range.
+- The same CI run lost a value of ``linearity`` at slow: the slower ring ran
+  at 8.5 MHz on the last level of the staircase and showed one edge in its
+  150 ns window after settling. The last level is now held until 2450 ns.

@@ -225,7 +225,8 @@ The landed design was read and run at typical and slow, its front end over
 eight mismatch seeds, and a clean clone's CI was run with an empty HOME.
 M1 to M11 are on the landed design. P1 to P5 come from a review of the
 revised plan alone. M6, M9, M11 and P1 to P3 belong to the second input-node
-design, whose runs cover them below.
+design, which was built and run but not landed (N5 below). Their rows run on
+the landed bias.
 
 .. list-table::
    :header-rows: 1
@@ -286,9 +287,13 @@ design, whose runs cover them below.
    * - M6
      - Supply rejection is 12 to 21 dB at 217 Hz and nothing measures it.
      - serious
-     - Waits for the second input-node design, which lowers the input
-       corner, and its supply-rejection rows.
-     - not covered yet; ``signoff/pending``
+     - A supply-rejection bench and rows, and the model's ripple figures,
+       which the datasheet states as the chip's supply requirement. On the
+       landed bias the rejection is 14.6 to 46.1 dB at 217 Hz. The second
+       input-node design raised it to 23.6 to 39.6 dB but is not landed (N5).
+     - ``supply_rejection`` and ``supply_rejection_1khz``, the model's
+       ``supply_ripple_uvrms`` and ``ripple_limit_mvpp``; four attempts in
+       ``doc/attempts``; ``signoff/pending``
    * - M7
      - The model bench ran at codes copied from a CI run.
      - moderate
@@ -307,16 +312,16 @@ design, whose runs cover them below.
      - The pseudo-resistor sets the noise, the input corner and the
        distortion at 100 Hz.
      - serious
-     - A MOS-capacitor replica of the input gate, held at vcm by an
-       amplifier, makes a copy of its tunnelling current, and a matched sink
-       draws it from each input. The pseudo-resistor runs about six times
-       under its first conductance. Front-end noise is 33.5 uV at typical
-       and 27 C (52.9 before), the input corner 17 to 73 Hz (100 to 247
-       before) and the 100 Hz distortion is on the model. The conductance
-       misses 0.39 nS at typical and fast (N3, N4).
-     - ``front_end_noise`` (attempt 4), ``input_node`` rows
-       ``input_conductance`` and ``input_corner``, the model's
-       ``thd_100hz``; ``signoff/pending``
+     - The second input-node design was built, drawn and run in CI: a
+       MOS-capacitor replica of the input gate held at vcm by an amplifier,
+       and a matched sink on each input. It gave 33.5 uV of front-end noise
+       at typical and 27 C (52.9 before), input corners of 17 to 73 Hz (100 to
+       247 before) and 0.78 to 0.93 % of THD at 100 Hz at typical on the
+       model. It is not landed (N5), so the landed bias keeps this finding
+       open.
+     - ``input_node`` (``input_conductance``, ``input_corner``,
+       ``input_residual``); attempts in ``doc/attempts``;
+       ``signoff/pending``
    * - M10
      - ``make`` on a fresh clone stopped after the flow, because nothing
        built the layout before the channel run.
@@ -327,38 +332,37 @@ design, whose runs cover them below.
    * - M11
      - At ff, 1.08 V and 85 C the input DC error is 25 mV against 20 mV.
      - moderate
-     - The cancellation removes most of the 70 pA there. ``make crossed``
-       runs ``input_node`` at the four crossed corners: the DC error is 0.2
-       to 15.7 mV, 6.6 mV at ff, 1.08 V and 85 C, and the residual at most
-       6.0 pA (every block from its layout).
-     - ``input_node_dc_error`` at every corner and temperature,
-       ``input_node_dc_error_mismatch``, ``input_dc_error`` in
-       ``signoff/bias.toml``, and ``make crossed``
+     - The DC error now has a row at -20 and 85 C at every corner and over
+       the mismatch samples, and ``make crossed`` runs ``input_node``. The
+       second input-node design held it at 0.2 to 15.7 mV over the crossed
+       corners (6.6 mV at ff, 1.08 V and 85 C), but is not landed (N5). The
+       landed bias stays as the review found it at the crossed corner.
+     - ``input_node_dc_error``, ``input_node_dc_error_mismatch``,
+       ``make crossed``
    * - P1
      - A supply-rejection row from static runs would see only the DC path.
      - serious
-     - Waits for the second input-node design (an .ac run with the gates
-       held through the source capacitance).
-     - not covered yet
+     - The rows come from an .ac run of the front end with the board supply
+       as the source, the gates held through their 2 pF sources and the
+       rings held at their rest voltage, against the differential signal
+       transfer, over five mismatch samples at every corner.
+     - ``supply_rejection``; the model bench runs the same deck over 10 Hz
+       to 100 kHz with the same five seeds
    * - P2
      - A filtered cancelling source would arrive milliseconds after the
        settle release.
      - serious
-     - The quantizer holds ``settle`` for 32768 clk periods (10.92 ms), and
-       the cancellation settles while the inputs are held (N1). It is within
-       0.6 to 2.2 % of its final current at the release, and the inputs stay
-       within 2 mV of their final level 0 to 15.4 ms after it.
-     - ``cancel_at_release`` and ``input_settling`` (``input_release``,
-       every corner, -20 and 85 C); ``logic_bench``
+     - In the second input-node design the quantizer held ``settle`` for
+       32768 clk periods (N1), and the cancelling current was within 0.6 to
+       2.2 % of its final value at the release. Not landed (N5).
+     - the design's own ``input_release`` bench at commit ead007f
    * - P3
      - The DC-error budget ignored the conductance's spread.
      - serious
-     - Both ends of the conductance are printed (0.22 nS at slow and -20 C,
-       0.95 nS at fast and 85 C), and the residual is held to the lowest
-       times 20 mV (4.4 pA). It reaches 4.6 pA at slow and 85 C and 7.3 pA at
-       fast and 85 C, where the conductance is higher, and the DC error stays
-       within 17.8 mV.
-     - ``input_residual`` and ``input_node_dc_error``; ``signoff/pending``
+     - ``input_node`` prints both ends of the conductance, and the current
+       through the pseudo-resistor is held to 0.39 nS spread 2.5 times, times
+       20 mV (3.1 pA). The landed bias carries the whole gate current.
+     - ``input_residual``; ``signoff/pending``
    * - P4
      - An aim of 1.4 MHz for the rest-frequency margin left no room.
      - moderate
@@ -375,8 +379,9 @@ Second input-node design
 ------------------------
 
 The cases below were found by running the second input-node design while it
-was built (schematic first, then every block from its layout). N1 changes
-the quantizer's timing in the architecture.
+was built (schematic first, then every block from its layout, then the CI
+run of commit ead007f). The design is kept in the history of the project and
+in ``doc/attempts``, and it is not in the landed tree.
 
 .. list-table::
    :header-rows: 1
@@ -392,25 +397,24 @@ the quantizer's timing in the architecture.
        to 10 %. That is about 180 electrons, so shot noise alone is 7 %, and
        the replica's node slews by a few mV a microsecond.
      - serious
-     - The quantizer holds ``settle`` for 32768 clk periods after its words
-       start, and the words keep their timing. The part is muted for its
-       first 10.9 ms.
-     - ``cancel_at_release``, ``logic_bench``, ``reset_test``
+     - The design's quantizer held ``settle`` for 32768 clk periods after
+       its words start, and the words kept their timing.
+     - the design's ``logic_bench``, ``reset_test`` and ``input_release``
    * - N2
      - A sink of a few pA with its gate above its source does not exist in
        lv NMOS: 2/8 um at Vgs = 0 carries 7.3 nA at fast and 85 C.
      - serious
-     - The sinks have their gates on vss and share a source that the loop
-       holds 0.08 to 0.27 V above vss.
-     - ``input_node`` at 85 C, ``cancel_loop``
+     - The design's sinks had their gates on vss and shared a source that
+       the loop held 0.08 to 0.27 V above vss.
+     - the design's ``input_node`` at 85 C
    * - N3
      - The replica at zero drain voltage misses the input PMOS's
        gate-to-drain voltage, which follows vcm. Its current is 0.82 to 1.41
        of the gate current over the corners.
      - serious
-     - None that holds at the crossed corners (``doc/attempts``,
-       input conductance 1 to 3). The pseudo-resistor is kept at 0.22 to
-       0.95 nS so that the DC error holds.
+     - None that holds at the crossed corners (input conductance, attempts
+       1 to 3). The pseudo-resistor was kept at 0.22 to 0.95 nS so that the
+       DC error held.
      - ``input_node``; ``signoff/pending``
    * - N4
      - At fast and 85 C the gate current's own dependence on the input
@@ -418,3 +422,16 @@ the quantizer's timing in the architecture.
      - moderate
      - None. A perfect replica would still leave about 0.45 nS there.
      - ``input_node``; ``signoff/pending``
+   * - N5
+     - With the gate current cancelled the fast corner's inputs no longer
+       sit 15 mV above vcm, its rings run 7.8 % faster at the trim's probe
+       codes, and the frequency trim needs code -0.1. Slow already takes
+       code 13, so the two ends are 13 codes apart against the 11 that
+       ``freq_trim_range`` allows, and ``rest_frequency_margin`` reaches
+       34.36 MHz at fast and 85 C.
+     - fatal for the landing
+     - Not landed. The frequency trim needs about three more codes of range
+       at the same step, which the mirror's 4 % step row and the 4-bit code
+       do not leave.
+     - CI of commit ead007f (``rest_frequency``); ``signoff/pending``
+       (``input_node_cancellation``)

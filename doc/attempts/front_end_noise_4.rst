@@ -1,10 +1,11 @@
-Front-end noise, attempt 4 (kept)
-=================================
+Front-end noise, attempt 4 (not landed)
+=======================================
 
 Change
 ------
 
-The second input-node design. A MOS capacitor on the replica's source, its
+The second input-node design, built, drawn and run in CI at commit ead007f.
+A MOS capacitor on the replica's source, its
 gate held at vcm by a small amplifier, tunnels as the input gate does. A
 reference sink takes that current, and a matched sink on each input copies
 it, so the pseudo-resistor carries only the residual. The pseudo-resistor's
@@ -51,10 +52,10 @@ alike through the sinks' shared source and leaves the differential output.
 Outcome
 -------
 
-Kept. 33.5 uVrms at typical and 27 C meets the architecture's expectation of
-at most 36 uVrms for this design, from 52.9 uVrms. The row (5 uVrms) is still
-missed by a factor of about 7. The floor is the input gate current's shot
-noise, counted twice because the cancelling sink adds its own, and the input
-PMOS's flicker noise. The pseudo-resistor would need the residual of the
-gate current to shrink before its conductance can fall further (input
-conductance, attempts 1 to 3).
+Not landed. 33.5 uVrms at typical and 27 C meets the architecture's
+expectation of at most 36 uVrms for this design, from 52.9 uVrms, and the
+row (5 uVrms) would still be missed by a factor of about 7, with the input
+gate current's shot noise, counted twice because the cancelling sink adds its
+own, and the input PMOS's flicker noise as the floor. The design moves the
+fast corner's rest frequency past the frequency trim's range (input
+conductance, attempt 3), so attempt 1 stays in the landed design.

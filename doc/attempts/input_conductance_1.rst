@@ -17,7 +17,8 @@ Run
 An operating point and a 1 mHz admittance of each input with the
 transconductor, mirror and bias on the schematic, at codes 7/8 with the ring
 held at 0.45 V, at each corner and at -20, 27 and 85 C, and at ff with
-1.08 V. The deck was the first form of ``benches/input_node.sp``.
+1.08 V. The deck was the first form of ``benches/input_node.sp``, outside
+the project tree.
 
 .. list-table::
    :header-rows: 1

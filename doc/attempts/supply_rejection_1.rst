@@ -4,10 +4,8 @@ Supply rejection, attempt 1 (kept)
 Change
 ------
 
-The second input-node design as built (front-end noise, attempt 4, and input
-conductance, attempt 3): the gate current cancelled by a replica and the
-pseudo-resistor about six times under its first conductance, which lowers
-the input corner from 100 to 247 Hz to 17 to 73 Hz.
+The landed bias: the pseudo-resistor carries the whole input gate current,
+and the input corners lie at 87 to 258 Hz (``input_node``).
 
 Run
 ---
@@ -25,25 +23,19 @@ through their 2 pF sources and the rings held at 0.45 V.
      - 217 Hz
      - 1 kHz
    * - typical
-     - 25.5 to 37.0 dB
-     - 38.5 to 46.9 dB
+     - 14.6 to 42.4 dB
+     - 25.3 to 52.4 dB
    * - slow
-     - 27.9 to 39.6 dB
-     - 39.8 to 48.1 dB
+     - 15.9 to 45.5 dB
+     - 28.0 to 54.8 dB
    * - fast
-     - 23.6 to 34.4 dB
-     - 36.5 to 44.9 dB
-
-Each ring current moves by 432 to 478 uA/V of vdd at 217 Hz, about as much
-as by a differential signal (414 to 458 uA/V), and the difference between
-the rings falls about as 1/f up to 1 kHz.
+     - 15.1 to 46.1 dB
+     - 23.4 to 51.6 dB
 
 Outcome
 -------
 
-Kept. The 217 Hz row (30 dB) is missed in 8 of 15 samples, and the 1 kHz
-row is met. Before the second input-node design the same bench gave 14.6 to
-46.1 dB at 217 Hz. The halves differ mostly through their input corners,
-whose conductance spreads by about 20 % over the samples (``input_node``,
-0.33 to 0.53 nS at typical), through the small devices of each
-pseudo-resistor's gate loop.
+Kept, because the design that raises it (attempt 2) cannot land yet. The
+217 Hz row (30 dB) is missed in 9 of 15 samples and the 1 kHz row in 4. Each
+input's corner lies near the ripple, so the halves' mismatch of conductance
+sets the figure.

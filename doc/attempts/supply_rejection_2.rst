@@ -1,38 +1,49 @@
-Supply rejection, attempt 2 (dropped)
-=====================================
+Supply rejection, attempt 2 (not landed)
+========================================
 
 Change
 ------
 
-The pseudo-resistor's reference diodes and drops 33 um wide instead of 27 um,
-which lowers its conductance by about a third and the input corners with it
-(the bias of input conductance, attempt 1).
+The second input-node design, run in CI at commit ead007f (front-end noise,
+attempt 4, and input conductance, attempt 3): the gate current cancelled by a replica and the
+pseudo-resistor about six times under its first conductance, which lowers
+the input corner from 100 to 247 Hz to 17 to 73 Hz.
 
 Run
 ---
 
-``signoff sim signoff/osscar.toml supply_rejection --schematic`` at every
-corner, five samples a corner, against the built design on the schematic in
-the same run set.
+``signoff sim signoff/osscar.toml supply_rejection`` at every corner, every
+block from its extracted layout, five fixed-seed mismatch samples a corner.
+The figure is the differential signal transfer over the differential
+transfer from the board supply, both as ring currents, with the gates held
+through their 2 pF sources and the rings held at 0.45 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - Design
-     - 217 Hz, worst to best
-     - 1 kHz, worst
-   * - built (27 um)
-     - 16.3 to 40.0 dB
-     - 28.8 dB
-   * - 33 um
-     - 18.9 to 42.4 dB
-     - 31.4 dB
+   * - Corner
+     - 217 Hz
+     - 1 kHz
+   * - typical
+     - 25.5 to 37.0 dB
+     - 38.5 to 46.9 dB
+   * - slow
+     - 27.9 to 39.6 dB
+     - 39.8 to 48.1 dB
+   * - fast
+     - 23.6 to 34.4 dB
+     - 36.5 to 44.9 dB
+
+Each ring current moves by 432 to 478 uA/V of vdd at 217 Hz, about as much
+as by a differential signal (414 to 458 uA/V), and the difference between
+the rings falls about as 1/f up to 1 kHz.
 
 Outcome
 -------
 
-Dropped. The rejection rises by about 2.6 dB, far from the 30 dB at 217 Hz,
-and this bias lets the input DC error reach 25 mV at fast and 85 C (input
-conductance, attempt 1). The schematic and the extracted netlists draw
-different mismatch for the same seeds, so the worst samples differ between
-this table and attempt 1.
+Not landed, because the design moves the fast corner's rest frequency past
+the frequency trim's range (input conductance, attempt 3). The 217 Hz row
+(30 dB) is missed in 8 of 15 samples, and the 1 kHz row is met. The halves
+differ mostly through their input corners, whose conductance spreads by
+about 20 % over the samples (``input_node``, 0.33 to 0.53 nS at typical),
+through the small devices of each pseudo-resistor's gate loop.

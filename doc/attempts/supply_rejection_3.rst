@@ -4,26 +4,35 @@ Supply rejection, attempt 3 (dropped)
 Change
 ------
 
-Every device of each pseudo-resistor's gate loop at twice its length and
-width (the pair and the follower 2/1 um, the reference diode and the drop
-54/1 um), and the loop's sink unit 1/8 um, for half the threshold mismatch
-at the same ratios.
+The pseudo-resistor's reference diodes and drops 33 um wide instead of 27 um,
+which lowers its conductance by about a third and the input corners with it
+(the bias of input conductance, attempt 1), in the design of attempt 2.
 
 Run
 ---
 
 ``signoff sim signoff/osscar.toml supply_rejection --schematic`` at every
-corner, five samples a corner, and the operating point and 1 mHz admittance
-of ``input_node`` at each corner and temperature, on the schematic.
+corner, five samples a corner, against the built design on the schematic in
+the same run set.
 
-- Supply rejection at 217 Hz: 13.0 to 46.0 dB (worst at slow), at 1 kHz
-  25.3 to 55.1 dB.
-- Input conductance: 0.56 to 1.38 nS, highest at slow and -20 C.
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - 217 Hz, worst to best
+     - 1 kHz, worst
+   * - attempt 2 (27 um)
+     - 16.3 to 40.0 dB
+     - 28.8 dB
+   * - 33 um
+     - 18.9 to 42.4 dB
+     - 31.4 dB
 
 Outcome
 -------
 
-Dropped. The longer channels moved the loop's weak-inversion ratios, so the
-conductance rose two to five times, most at slow, and the input corners
-with it. Matching the loop at a longer length needs the ratios set again from
-the start, with the area of the gate loop four times larger.
+Dropped. The rejection rises by about 2.6 dB, far from the 30 dB at 217 Hz,
+and this bias lets the input DC error reach 25 mV at fast and 85 C (input
+conductance, attempt 1). The schematic and the extracted netlists draw
+different mismatch for the same seeds, so the worst samples differ between
+this table and attempt 2.

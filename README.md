@@ -28,7 +28,7 @@ the rest frequency and gain of each part.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone of
-commit 9b1b585, whose `make test` runs `signoff run` on every configuration
+commit b07ede9, whose `make test` runs `signoff run` on every configuration
 in `signoff/`). Every analog block is simulated from its extracted layout
 (capacitance only, fingers merged), with the channel's wires between the
 blocks as estimates. The logic rows come from the RTL or the routed logic,
@@ -38,6 +38,14 @@ several corners, temperatures or samples, the range over all of them is
 given. `signoff/pending` lists every row that is not met, with its reason,
 and `doc/datasheet.rst` gives the electrical characteristics and the curves.
 
+The second input-node design, which cancels the input gate's tunnelling
+current with a replica instead of carrying it through the pseudo-resistor,
+was built, drawn and run in CI at commit ead007f. It brought the front-end
+noise to 33.5 uVrms at typical and 27 C and the input corners to 17 to 73 Hz,
+but the fast corner's rest frequency then left the frequency trim's range,
+so it is not landed. `doc/attempts/` and the design notes record it, and
+`signoff/pending` (`input_node_cancellation`) says what it waits for.
+
 | Row | Limit | Result | From |
 |---|---|---|---|
 | Signed code span, typical (channel_typical) | 396 to 484 codes | 436 codes, met | `channel`, whole channel with the co-simulated quantizer, trimmed codes 8/7 |
@@ -46,8 +54,8 @@ and `doc/datasheet.rst` gives the electrical characteristics and the curves.
 | Total noise, A-weighted at the source | at most 7 uVrms | 39.4 to 72.9 uVrms, out of reach | `model`, -20 and 85 C at each corner; at fast and 85 C the front end is 72.8, both rings 3.8 and quantization 0.9 uVrms |
 | Rest frequency, trimmed, held over supply and temperature | 25.5 to 34.5 MHz | 27.2 to 33.2 MHz, met | `rest_frequency`, production trim then both rings, -20 and 85 C at each corner, in `signoff/osscar.toml` and on extracted netlists only in `signoff/ring.toml` |
 | Rest frequency margin (project row) | 26.5 to 33.5 MHz | 27.2 to 33.2 MHz, met | the same runs |
-| Linearity over +-340 mV | at most 1% of span | 0.25 to 0.33%, met | `linearity`, both rings through the package, gain code 15 |
-| Linearity over five mismatch samples | at most 1% of span | 0.22 to 0.31%, met | `linearity` at typical, fixed seeds |
+| Linearity over +-340 mV | at most 1% of span | 0.25 to 0.35%, met | `linearity`, both rings through the package, gain code 15 |
+| Linearity over five mismatch samples | at most 1% of span | 0.22 to 0.30%, met | `linearity` at typical, fixed seeds |
 | Start-up from enable | at most 2 us | 0.57 to 0.73 us, met | `startup`, codes 0/0 |
 | Test-mode count against transient | at most 0.1% | 0.007 to 0.020%, met | `test_count`, P ring with the co-simulated quantizer |
 | Power at typical and 1.2 V | at most 700 uW | 655 uW (analog 459, logic 196), met | `power` at frequency code 15, and the routed logic's power report; 584 uW at the trimmed code 8 |
@@ -57,7 +65,7 @@ and `doc/datasheet.rst` gives the electrical characteristics and the curves.
 | Quantization noise of both rings (project row) | at most 1.2 uVrms | 0.90 to 1.06 uVrms, met | `model`, bit-exact quantizer, error taken word by word |
 | Ring frequency noise, both rings (stretch, project row) | at most 3.5 uVrms | 2.53 to 3.77 uVrms, not met at fast and 85 C | `model`, one stage's .noise, white and flicker parts apart |
 | THD at 240 mVrms, 100 Hz (stretch, project row) | under 1% | 2.9 to 4.3%, not met | `model`, the pseudo-resistor's curve near its corner |
-| Trim codes with two to spare (project rows) | codes 2 to 13 | frequency 8, 13 and 3, gain 7, 12 and 3 at typical, slow and fast, met | `rest_frequency` and `model`, each with its own trim search; the codes as printed in that run, whose commit did not yet hold these two rows |
+| Trim codes with two to spare (project rows) | codes 2 to 13 | frequency 8, 13 and 3, gain 7, 12 and 3 at typical, slow and fast, met | `rest_frequency` and `model`, each with its own trim search |
 | Ring edges from uniform (project row) | at most 0.25 step | 0.126 to 0.207 step, met | `ring_edges`, ring with its shifters at 15, 30 and 45 MHz |
 | Offset over five mismatch samples (project row) | -0.6 to 0.6 MHz | -0.518 to 0.306 MHz, met | `linearity` at 0 V, typical, fixed seeds |
 | Tracking loop phase margin (project row) | at least 60 degrees | 97.1 to 106.0 degrees, met | `loop_gain`, Tian's method, codes 8/8 |
@@ -68,6 +76,14 @@ and `doc/datasheet.rst` gives the electrical characteristics and the curves.
 | Input level at the rest current (project row, `signoff/transconductor.toml`) | at least 0.25 V | 0.316 to 0.734 V, met | `transconductor_rest`, the transconductor alone, gain code 7 |
 | Largest current step of the frequency trim (project row, `signoff/mirror.toml`) | at most 4 % | 3.77 to 3.78 %, met | `mirror_step`, the mirror alone over its 16 codes |
 | Input DC error (project row, `signoff/bias.toml`) | at most 20 mV | 6.5 to 12.0 mV, met | `bias_input_error`, the bias fed by the mirror and loaded by the input gates |
+| Input DC error, -20 and 85 C (project row) | at most 20 mV | 6.5 to 12.0 mV, met | `input_node`, operating point of the front end, -20 and 85 C at each corner |
+| Input DC error over five mismatch samples (project row) | at most 20 mV | 8.1 to 10.6 mV, met | `input_node` at typical, fixed seeds |
+| Input conductance at rest (project row) | at most 0.39 nS | 1.13 to 3.57 nS, not met | `input_node`, 1 mHz admittance of each input |
+| Input high-pass corner (project row) | at most 30 Hz | 87 to 258 Hz, not met | `input_node`, differential ring current against the source |
+| Current through the pseudo-resistor (project row) | at most 3.1 pA | 7.3 to 41.5 pA, not met | `input_node`; the landed bias carries the whole gate current |
+| Supply rejection at 217 Hz (project row) | at least 30 dB | 14.6 to 46.1 dB, not met | `supply_rejection`, .ac from the board supply against the signal, five mismatch samples at each corner |
+| Supply rejection at 1 kHz (stretch, project row) | at least 30 dB | 23.4 to 54.8 dB, not met | `supply_rejection` |
+| Supply ripple, 100 mVpp square at 217 Hz, at the source (printed) | none | 2.2 to 4.0 mVrms A-weighted | `model`, the worst of five mismatch samples; the largest sine ripple under the front-end noise is 1.5 to 2.8 mVpp |
 | DRC, LVS and extraction of each block | clean, match | no violation and a match for the ring, transconductor, mirror and bias; 20 693 um2 and 1 989 fF of wiring in all | each block's configuration, `doc/layout.rst` |
 | Logic bench failures | 0 words | 0 | `logic_bench`, RTL in Icarus |
 | Unknown outputs after reset | 0 bits | 0 | `reset_test`, RTL in Icarus |
