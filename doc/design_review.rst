@@ -333,10 +333,11 @@ the landed bias.
      - At ff, 1.08 V and 85 C the input DC error is 25 mV against 20 mV.
      - moderate
      - The DC error now has a row at -20 and 85 C at every corner and over
-       the mismatch samples, and ``make crossed`` runs ``input_node``. The
-       second input-node design held it at 0.2 to 15.7 mV over the crossed
-       corners (6.6 mV at ff, 1.08 V and 85 C), but is not landed (N5). The
-       landed bias stays as the review found it at the crossed corner.
+       the mismatch samples, and ``make crossed`` runs ``input_node``. On
+       the landed bias, every block from its layout, the DC error over the
+       four crossed corners is 4.4 to 18.8 mV, 18.8 mV at ff, 1.08 V and
+       85 C, where the gate current is 57 pA. The second input-node design
+       held it at 0.2 to 15.7 mV (6.6 mV there), but is not landed (N5).
      - ``input_node_dc_error``, ``input_node_dc_error_mismatch``,
        ``make crossed``
    * - P1
