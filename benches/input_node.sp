@@ -81,8 +81,8 @@ echo "residual_n_pa = $&residual_n"
 echo "residual_pa = $&worst_residual"
 
 * CONDUCTANCE
-* At 1 mHz the 2 pF source passes 0.013 nS, a part in ten thousand of the node's
-* conductance, so the real part of the admittance is the conductance at rest.
+* At 1 mHz the 2 pF source admits 1.3e-5 nS, far under the node's conductance, so
+* the real part of the admittance is the conductance at rest.
 alter @iprobe_p[acmag] = 1
 ac lin 1 1m 1m
 let conductance_p = real(1/v(inp))*1e9
