@@ -50,10 +50,18 @@ xbias irep inp inn vcm gain_trim0 gain_trim1 gain_trim2 gain_trim3 settle en vdd
 xgm inp inn ring_p ring_n gain_trim0 gain_trim1 gain_trim2 gain_trim3 en vdd vss transconductor
 
 * RING STAND-INS
-* Each ring output is held at the ring's rest supply, and the source's current is
-* the ring current.
+* .ac linearizes about the operating point, and a ring's operating point is its
+* unstable equilibrium rather than its oscillation. Each ring output is therefore
+* held at the ring's rest supply, and the source's current is the ring current,
+* as in the noise bench.
 vring_p ring_p vss {ring_rest}
 vring_n ring_n vss {ring_rest}
+
+* ESTIMATED WIRE LOADS
+cw_inp inp vss 5f
+cw_inn inn vss 5f
+cw_vcm vcm vss 10f
+cw_irep irep vss 10f
 
 .control
 * OPERATING POINT

@@ -165,14 +165,17 @@ word rejects it only as far as the two halves match. They differ mostly
 through their input corners, which the pseudo-resistors' conductance sets
 against the 2 pF sources and which lie near the ripple (87 to 258 Hz). The
 rejection is 14.6 to 46.1 dB at 217 Hz and 23.4 to 54.8 dB at 1 kHz over
-five mismatch samples at each corner (``supply_rejection``, CI run below).
+five mismatch samples at each corner (``supply_rejection`` in the CI run
+below, extracted).
 
 The chip must keep the ripple on the board supply under 1.5 mVpp for a sine
 anywhere from 20 Hz to 20 kHz. The A-weighted level of such a ripple,
 referred to the microphone source, then stays under the front end's own
 noise at every corner. The model bench finds the largest such ripple from
 its own .ac runs of the front end with the five mismatch seeds, taking the
-worst sample. The figures assume the supply network above.
+worst sample. The table comes from the model bench in the CI run of commit
+b07ede9, with its transfers from the extracted blocks. The figures assume the
+supply network above.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +200,8 @@ worst sample. The figures assume the supply network above.
 A GSM burst of 100 mVpp at 217 Hz, taken as a square wave, stands 32 to
 37 dB above the front-end noise at the source, so the chip's regulation must
 take it down by that much before it reaches ``vdd``. The second input-node
-design (Limits not met) raised the rejection at 217 Hz to 23.6 to 39.6 dB.
+design (Limits not met) raised the rejection at 217 Hz to 23.6 to 39.6 dB
+(CI run of commit ead007f, extracted).
 
 Normal operation
 ----------------
@@ -763,7 +767,8 @@ Limits not met
        figure among them is 75.0 uVrms (attempt 3, schematic), which was
        dropped because it left about 1 mV of the DC error budget at fast and
        85 C. A fourth, the second input-node design, gave 25.3 to 53.0 uVrms
-       (33.5 at typical and 27 C) and is not landed (above).
+       (33.5 at typical and 27 C, ``signoff sim``, extracted) and is not
+       landed (above).
    * - ``total_noise``
      - at most 7 uVrms, model
      - 39.4 uVrms (slow, -20 C); 72.9 uVrms at fast and 85 C
@@ -791,19 +796,22 @@ Limits not met
      - The landed pseudo-resistor carries the whole gate current. The
        second input-node design, which cancels the gate current with a
        replica MOS capacitor and matched sinks, reached 0.22 to 0.95 nS,
-       17 to 73 Hz and 0.5 to 7.3 pA with the DC error within 17.8 mV, and
-       33.5 uVrms of front-end noise at typical and 27 C. It is not landed:
+       17 to 73 Hz and 0.5 to 7.3 pA with the DC error within 17.8 mV (CI
+       run of commit ead007f, extracted), and 33.5 uVrms of front-end noise
+       at typical and 27 C (``signoff sim``, extracted). It is not landed:
        without the gate current's lift at fast, the fast corner's rings run
        7.8 % faster and the frequency trim needs code -0.1. Three attempts
        are recorded (``doc/attempts``).
    * - ``supply_rejection`` (project row)
      - at least 30 dB at 217 Hz, 5 samples a corner
-     - 14.6 dB (typical); 23.6 dB in the second input-node design
+     - 14.6 dB (typical); 23.6 dB in the second input-node design (CI of
+       ead007f, extracted)
      - The halves' input corners lie near the ripple. Four attempts are
        recorded (``doc/attempts``).
    * - ``supply_rejection_1khz`` (stretch, project row)
      - at least 30 dB at 1 kHz
-     - 23.4 dB (fast); 36.5 dB in the second input-node design
+     - 23.4 dB (fast); 36.5 dB in the second input-node design (CI of
+       ead007f, extracted)
      - As at 217 Hz.
    * - Frequency trim step (design budget)
      - at most 3%

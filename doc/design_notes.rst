@@ -544,7 +544,7 @@ from its layout unless a note says schematic.
   two waits of about 32700 clk periods.
 - A sink of a few pA cannot have its gate above its source. A 2/8 um lv NMOS
   at Vgs = 0 carries 0.32 nA at typical and 27 C and 7.3 nA at fast and
-  85 C. The three sinks had their gates on vss and shared one source node,
+  85 C (a DC sweep of the one device on the kit's corner models). The three sinks had their gates on vss and shared one source node,
   which the loop held 0.08 to 0.27 V above vss. The sinks copied the
   reference because their drains sat at vcm like the reference's.
 - The first amplifier took its tail from four pbias units and its load from

@@ -40,8 +40,9 @@ and `doc/datasheet.rst` gives the electrical characteristics and the curves.
 
 The second input-node design, which cancels the input gate's tunnelling
 current with a replica instead of carrying it through the pseudo-resistor,
-was built, drawn and run in CI at commit ead007f. It brought the front-end
-noise to 33.5 uVrms at typical and 27 C and the input corners to 17 to 73 Hz,
+was built, drawn and run in CI at commit ead007f. On the extracted blocks it
+brought the front-end noise to 33.5 uVrms at typical and 27 C (`signoff sim`)
+and the input corners to 17 to 73 Hz (that CI run),
 but the fast corner's rest frequency then left the frequency trim's range,
 so it is not landed. `doc/attempts/` and the design notes record it, and
 `signoff/pending` (`input_node_cancellation`) says what it waits for.
