@@ -133,7 +133,9 @@ own supply runs (five mismatch seeds at each corner and temperature) about
 time and 293.3 CPU-minutes: 270.9 for ``signoff/osscar.toml``, 17.0 for
 ``signoff/ring.toml``, and 1.0, 0.9 and 0.8 for the bias, mirror and
 transconductor. The CI run of commit ead007f, with the second input-node
-design, took 52.3 minutes (272.4 CPU-minutes for ``signoff/osscar.toml``).
+design, took 52.3 minutes (272.4 CPU-minutes for ``signoff/osscar.toml``),
+and the run of commit caecad8, which adds wire loads to the input-node bench,
+took 42.9 minutes and 249.9 CPU-minutes (231.6 for ``signoff/osscar.toml``).
 An earlier run of commit bed5d46, without the two new benches, took 316.9
 CPU-minutes for ``signoff/osscar.toml``, over its 300 budget, so the same
 benches spread by about 15 % between runs on this machine.

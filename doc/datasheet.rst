@@ -163,7 +163,7 @@ by about as much per volt of ``vdd`` as per volt of differential signal
 (244 to 428 uA/V at 217 Hz, against 252 to 400 uA/V of differential signal). Both halves see the same ripple, so the output
 word rejects it only as far as the two halves match. They differ mostly
 through their input corners, which the pseudo-resistors' conductance sets
-against the 2 pF sources and which lie near the ripple (87 to 258 Hz). The
+against the 2 pF sources and which lie near the ripple (87 to 257 Hz). The
 rejection is 14.6 to 46.1 dB at 217 Hz and 23.4 to 54.8 dB at 1 kHz over
 five mismatch samples at each corner (``supply_rejection`` in the CI run
 below, extracted).
@@ -174,7 +174,7 @@ referred to the microphone source, then stays under the front end's own
 noise at every corner. The model bench finds the largest such ripple from
 its own .ac runs of the front end with the five mismatch seeds, taking the
 worst sample. The table comes from the model bench in the CI run of commit
-b07ede9, with its transfers from the extracted blocks. The figures assume the
+caecad8, with its transfers from the extracted blocks. The figures assume the
 supply network above.
 
 .. list-table::
@@ -392,7 +392,7 @@ same mode changes (0 failures in the CI run below).
 Electrical characteristics
 --------------------------
 
-Every figure in the table comes from the CI run of commit b07ede9 (``.ci/run``
+Every figure in the table comes from the CI run of commit caecad8 (``.ci/run``
 on a clean clone, whose ``make test`` runs ``signoff run`` on every
 configuration in ``signoff/``). The corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
@@ -579,7 +579,7 @@ The level column names what was simulated:
    * - Input high-pass corner, -20/85 C
      - 87
      -
-     - 258
+     - 257
      - Hz
      - ``input_node``, differential ring current against the source. Limit
        30 Hz, not met.
@@ -792,7 +792,7 @@ Limits not met
    * - ``input_conductance``, ``input_corner``, ``input_residual``
        (project rows)
      - at most 0.39 nS, 30 Hz and 3.1 pA
-     - 1.13 to 3.57 nS, 87 to 258 Hz, 7.3 to 41.5 pA
+     - 1.13 to 3.57 nS, 87 to 257 Hz, 7.3 to 41.5 pA
      - The landed pseudo-resistor carries the whole gate current. The
        second input-node design, which cancels the gate current with a
        replica MOS capacitor and matched sinks, reached 0.22 to 0.95 nS,

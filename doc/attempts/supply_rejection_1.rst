@@ -5,7 +5,7 @@ Change
 ------
 
 The landed bias: the pseudo-resistor carries the whole input gate current,
-and the input corners lie at 87 to 258 Hz (``input_node``).
+and the input corners lie at 87 to 257 Hz (``input_node``).
 
 Run
 ---

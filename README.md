@@ -28,7 +28,7 @@ the rest frequency and gain of each part.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone of
-commit b07ede9, whose `make test` runs `signoff run` on every configuration
+commit caecad8, whose `make test` runs `signoff run` on every configuration
 in `signoff/`). Every analog block is simulated from its extracted layout
 (capacitance only, fingers merged), with the channel's wires between the
 blocks as estimates. The logic rows come from the RTL or the routed logic,
@@ -80,7 +80,7 @@ so it is not landed. `doc/attempts/` and the design notes record it, and
 | Input DC error, -20 and 85 C (project row) | at most 20 mV | 6.5 to 12.0 mV, met | `input_node`, operating point of the front end, -20 and 85 C at each corner |
 | Input DC error over five mismatch samples (project row) | at most 20 mV | 8.1 to 10.6 mV, met | `input_node` at typical, fixed seeds |
 | Input conductance at rest (project row) | at most 0.39 nS | 1.13 to 3.57 nS, not met | `input_node`, 1 mHz admittance of each input |
-| Input high-pass corner (project row) | at most 30 Hz | 87 to 258 Hz, not met | `input_node`, differential ring current against the source |
+| Input high-pass corner (project row) | at most 30 Hz | 87 to 257 Hz, not met | `input_node`, differential ring current against the source |
 | Current through the pseudo-resistor (project row) | at most 3.1 pA | 7.3 to 41.5 pA, not met | `input_node`; the landed bias carries the whole gate current |
 | Supply rejection at 217 Hz (project row) | at least 30 dB | 14.6 to 46.1 dB, not met | `supply_rejection`, .ac from the board supply against the signal, five mismatch samples at each corner |
 | Supply rejection at 1 kHz (stretch, project row) | at least 30 dB | 23.4 to 54.8 dB, not met | `supply_rejection` |
