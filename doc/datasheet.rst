@@ -299,32 +299,35 @@ from the transient instead of test-mode sums.
    at vcm. Read the first sum at least 10 ms after ``settle`` falls, which is
    six time constants at the slowest corner.
 #. Frequency code. With gain code 8, no input, ``test_mode`` high and
-   ``ring_select`` low, read the P ring's sum at frequency codes 4 and 12.
-   Each sum gives f = sum x 3 MHz / 352. Interpolate linearly between the
-   two codes. The target at 27 C is 29.48 MHz, the frequency whose -20 and
-   85 C ends lie equally far inside the 25.5 to 34.5 MHz window, with the
-   ring's frequency at -20 C and at 85 C over that at 27 C taken as 0.929 and
-   1.106 (characterised at typical). Of the two codes around the target,
-   take the one whose predicted ends, its interpolated frequency times each
-   ratio, leave the larger worst-case margin to the window, clipped to 0 to
-   15.
-#. Gain code. At the chosen frequency code and gain code 8, set the source
-   of ``inp`` to +0.1 V and then to -0.1 V from its rest level, and read a
-   P ring sum at each level. The gain at the source is the frequency at
-   -0.1 V less the frequency at +0.1 V, over 0.2 V. The new code is the one
-   whose predicted gain lies nearest 88 MHz/V. The prediction scales the
-   measured gain by the ratio of the source impedances, each the code's
-   degeneration plus the input device's 1/gm (the ladder table in
-   ``osscar/trim.py``, from operating points at typical, 1.2 V and 27 C).
+   ``ring_select`` low, read the P ring's sum at frequency code 4, then set
+   code 12, restart as below and read it again. Each sum gives
+   f = sum x 3 MHz / 352. Interpolate linearly between the two codes. The
+   target at 27 C is 29.48 MHz, the frequency whose -20 and 85 C ends lie
+   equally far inside the 25.5 to 34.5 MHz window, with the ring's frequency
+   at -20 C and at 85 C over that at 27 C taken as 0.929 and 1.106
+   (characterised at typical). Of the two codes around the target, take the
+   one whose predicted ends, its interpolated frequency times each ratio,
+   leave the larger worst-case margin to the window, clipped to 0 to 15.
+#. Gain code. Set the chosen frequency code and restart as below. At gain
+   code 8, set the source of ``inp`` to +0.1 V and then to -0.1 V from its
+   rest level, and read a P ring sum at each level. The gain at the source
+   is the frequency at -0.1 V less the frequency at +0.1 V, over 0.2 V. The
+   new code is the one whose predicted gain lies nearest 88 MHz/V. The
+   prediction scales the measured gain by the ratio of the source
+   impedances, each the code's degeneration plus the input device's 1/gm
+   (the ladder table in ``osscar/trim.py``, from operating points at
+   typical, 1.2 V and 27 C).
 #. Both codes are held on the trim pins by fuses or bonding.
 
 A sum registered on edge m covers the captures from edge m - 18 to edge
-m - 2. After a trim code change or an input step the tester therefore
-discards the sum in progress and takes a later one. The settling of the
-bias after a trim code change has not been measured. The input step decays
-towards vcm with the input node's time constant, 0.64 to 1.6 ms from the
-corners above, which is at most about 0.8% for each 5.33 us sum. Each level is
-therefore read in the first whole sum after its step.
+m - 2. A trim code change moves vcm, but each input follows it only with the
+input node's time constant, so a sum read within milliseconds of the change
+still shows the old code. After each code change the tester therefore
+restarts: it takes ``en`` low for at least three clk periods and high again,
+so that ``settle`` ties the inputs to the new vcm, and reads the next sum at
+least 10 ms after ``settle`` falls, as in step 1. After an input step it
+discards the sum in progress and reads the next whole one; the step decays
+towards vcm by at most about 0.8% in each 5.33 us sum.
 
 Mode changes
 ~~~~~~~~~~~~

@@ -223,7 +223,7 @@ Review of the second landing
 
 The landed design was read and run at typical and slow, its front end over
 eight mismatch seeds, and a clean clone's CI was run with an empty HOME.
-M1 to M11 are on the landed design. P1 to P5 come from a review of the
+M1 to M12 are on the landed design. P1 to P5 come from a review of the
 revised plan alone. M6, M9, M11 and P1 to P3 belong to the second input-node
 design, which was built and run but not landed (N5 below). Their rows run on
 the landed bias.
@@ -340,6 +340,12 @@ the landed bias.
        held it at 0.2 to 15.7 mV (6.6 mV there), but is not landed (N5).
      - ``input_node_dc_error``, ``input_node_dc_error_mismatch``,
        ``make crossed``
+   * - M12
+     - A sum read soon after a trim code change shows the old code: the
+       inputs follow vcm slowly.
+     - serious
+     - Restart with ``en`` and wait 10 ms after each code change.
+     - none; datasheet, Trim and test mode
    * - P1
      - A supply-rejection row from static runs would see only the DC path.
      - serious
