@@ -293,11 +293,13 @@ runs the same search on the transistor benches, with ring frequencies read
 from the transient instead of test-mode sums.
 
 #. Wait. The inputs must have settled to their operating point before any
-   sum is read, because the gate current lifts each input above vcm by 8 to
-   15 mV over the corners, with the input node's time constant of 0.64 to
-   1.6 ms, and the ring current is about 4 % lower there than with the inputs
-   at vcm. Read the first sum at least 10 ms after ``settle`` falls, which is
-   six time constants at the slowest corner.
+   sum is read, because the gate current lifts each input above vcm, and the
+   rings run slower there than with the inputs at vcm. The lift is 6.5 to
+   12.0 mV and the input node's time constant 0.62 to 1.83 ms (input corner
+   257 to 87 Hz) over the corners at -20 and 85 C (``input_node``, CI run of
+   commit caecad8, every block extracted, with the channel's wire
+   estimates). Read the first sum at least 10 ms after ``settle`` falls,
+   which is 5.5 time constants at the slowest corner.
 #. Frequency code. With gain code 8, no input, ``test_mode`` high and
    ``ring_select`` low, read the P ring's sum at frequency code 4, then set
    code 12, restart as below and read it again. Each sum gives
@@ -327,7 +329,7 @@ restarts: it takes ``en`` low for at least three clk periods and high again,
 so that ``settle`` ties the inputs to the new vcm, and reads the next sum at
 least 10 ms after ``settle`` falls, as in step 1. After an input step it
 discards the sum in progress and reads the next whole one; the step decays
-towards vcm by at most about 0.8% in each 5.33 us sum.
+towards vcm by at most about 0.9% in each 5.33 us sum.
 
 Mode changes
 ~~~~~~~~~~~~
